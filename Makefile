@@ -1,0 +1,24 @@
+# ============================================================================
+# Makefile   Build, tests and sign-off of the LATIF converter
+# ============================================================================
+
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+include Makefile.encoder
+
+.PHONY: all build test signoff clean
+
+all: signoff
+
+build: encoder
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	cat signoff/pending
+	signoff run signoff/latif.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,205 @@
+# -----------------------------------------------------------------------------
+# latif/rig.py
+# Transistor rigs for the command benches
+# -----------------------------------------------------------------------------
+"""One ngspice session on latif_core or latif_array, one conversion a call.
+
+The rigs take the corner, the models and the cells from the environment that
+signoff sets for a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and the
+corner's values). A variable that is missing stops the bench.
+"""
+
+import dataclasses
+import os
+import pathlib
+
+import numpy
+
+from latif.ngspice import Session
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD = {0: 1e-6, 1: 100e-9}
+
+# Strobe before the CLK rise that resets the comparators. ckreg rises within
+# a nanosecond of CLK and ckc follows it.
+STROBE_LEAD = 2e-9
+
+# Largest time step, as a share of the period
+STEPS = 200
+
+MAIN = [f"th{j}" for j in range(16)]
+INTERP = [f"tc{j}" for j in range(15)]
+
+
+# --- Corner ------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    vrefp: float
+    vrefn: float
+    fast: int
+    seed: str
+    folder: pathlib.Path
+    header: pathlib.Path
+    netlist: pathlib.Path
+
+    @property
+    def lsb(self):
+        return (self.vrefp - self.vrefn) / 32
+
+    @property
+    def period(self):
+        return PERIOD[self.fast]
+
+    def threshold(self, k):
+        """T(k) = VREFN + k LSB."""
+        return self.vrefn + k * self.lsb
+
+
+def corner_from_environment():
+    def need(name):
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if value is None or value == "" and name != "SEED":
+            raise SystemExit(f"SIGNOFF_{name} is not set; run this bench through signoff")
+        return value
+
+    fast = float(need("FAST"))
+    if fast not in (0.0, 1.0):
+        raise SystemExit(f"SIGNOFF_FAST is {fast}, not 0 or 1")
+    return Corner(
+        name=need("CORNER"),
+        vdd=float(need("VDD")),
+        vrefp=float(need("VREFP")),
+        vrefn=float(need("VREFN")),
+        fast=int(fast),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
+        folder=pathlib.Path(need("DIR")),
+        header=pathlib.Path(need("HEADER")),
+        netlist=pathlib.Path(need("NETLIST")),
+    )
+
+
+def _setup():
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    return ["set num_threads=1"] + [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
+
+
+def _stdcells():
+    return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+# --- Rigs --------------------------------------------------------------------
+
+class _Rig:
+    """Conversion n samples at n*per + per/2 and is read just before (n+1)*per."""
+
+    warmup = 2
+
+    def __init__(self, corner, lines, sources, log, conversions):
+        self.corner = corner
+        self.sources = list(sources)
+        self.count = 0
+        self.session = Session(lines, log, setup=_setup())
+        try:
+            # The step bounds the time step, so it sets the points a conversion.
+            stop = (self.warmup + conversions + 1) * corner.period
+            self.session.transient(corner.period / STEPS, stop)
+            for _ in range(self.warmup):
+                self._step()
+        except BaseException:
+            self.session.close()
+            raise
+
+    def _step(self):
+        self.count += 1
+        self.session.advance(self.count * self.corner.period - STROBE_LEAD)
+
+    def sample_time(self, n=None):
+        n = self.count - 1 if n is None else n
+        return n * self.corner.period + self.corner.period / 2
+
+    def strobe_time(self, n=None):
+        n = self.count - 1 if n is None else n
+        return (n + 1) * self.corner.period - STROBE_LEAD
+
+    def convert(self, inputs):
+        """Set the sources (name -> volts), run one conversion, read th and tc."""
+        for name, volts in inputs.items():
+            if name not in self.sources:
+                raise KeyError(f"no source {name} in this rig")
+            self.session.alter(name, volts)
+        self._step()
+        return self.session.values(MAIN + INTERP, self.strobe_time())
+
+    def trace(self, node, start, stop):
+        """Times and values of a saved vector between start and stop."""
+        times, data = self.session.vector("time"), self.session.vector(node)
+        inside = (times >= start) & (times <= stop)
+        if not inside.any() or times[-1] < stop:
+            raise ValueError(f"{node} has no record from {start!r} to {stop!r} s")
+        return times[inside], data[inside]
+
+    def falling_edge(self, node, start, stop):
+        """Time at which node falls through half the supply between start and stop."""
+        times, data = self.trace(node, start, stop)
+        level = self.corner.vdd / 2
+        below = numpy.flatnonzero((data[:-1] >= level) & (data[1:] < level))
+        if len(below) != 1:
+            raise ValueError(f"{node} falls {len(below)} times between {start!r} and {stop!r} s")
+        k = below[0]
+        return times[k] + (data[k] - level) / (data[k] - data[k + 1]) * (times[k + 1] - times[k])
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+class CoreRig(_Rig):
+    """latif_core with the bench's source impedance, references and clock."""
+
+    def __init__(self, corner, log, conversions, start=None):
+        start = corner.threshold(16) if start is None else start
+        taps = [f"v(xdut.xarray.tap{j})" for j in range(16)]
+        lines = [
+            "* latif_core rig",
+            f'.include "{corner.header}"',
+            f'.include "{corner.netlist}"',
+            f'.include "{_stdcells()}"',
+            f".param fast={corner.fast}",
+            f'.include "{ROOT}/benches/core_rig.inc"',
+            f"Vsrc vsrc 0 dc {start}",
+            ".save " + " ".join(f"v({name})" for name in MAIN + INTERP),
+            ".save v(clk) v(ckreg) v(xdut.con) v(xdut.hold) v(vin) " + " ".join(taps),
+        ]
+        super().__init__(corner, lines, ["vsrc"], log, conversions)
+
+
+class ArrayRig(_Rig):
+    """latif_array and latif_clock, each comparator input from its own source.
+
+    Each input is driven through 1 kOhm onto 200 fF, about one sixteenth of
+    the hold node, so that the comparators keep their own inputs.
+    """
+
+    def __init__(self, corner, log, conversions):
+        lines = [
+            "* latif_array rig",
+            f'.include "{corner.header}"',
+            f'.include "{corner.netlist}"',
+            f'.include "{_stdcells()}"',
+            f".param fast={corner.fast}",
+            f'.include "{ROOT}/benches/array_rig.inc"',
+        ]
+        for j in range(16):
+            lines += [f"Vs{j} s{j} 0 dc {corner.threshold(2 * j + 1)}",
+                      f"Rs{j} s{j} in{j} 1k",
+                      f"Cs{j} in{j} 0 200f"]
+        lines.append(".save " + " ".join(f"v({name})" for name in MAIN + INTERP))
+        super().__init__(corner, lines, [f"vs{j}" for j in range(16)], log, conversions)

@@ -1,0 +1,74 @@
+* ============================================================================
+* latif_strongarm.spice   NMOS-input StrongArm with ready NAND
+* ============================================================================
+
+.subckt latif_strongarm inp inm ckc con conb vt th rdy vdd vss
+
+* Isolation switches
+* 1 um devices settle the gate and its hold capacitor within the track phase
+* at the slow corner, where both devices are near threshold at 0.57 V.
+XMiSN inp con  gp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMiSP inp conb gp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMiRN inm con  gm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMiRP inm conb gm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* Gate hold capacitors
+* An isolated gate follows the falling tail node through Cgs, which starves
+* the pair and makes its speed follow the input common mode. 150 fF holds
+* each gate to within a fifth of that swing.
+XCgp gp vss cap_cmim w=10u l=10u
+XCgm gm vss cap_cmim w=10u l=10u
+
+* Input pair
+* WL = 5 um2 for about 1.7 mV of Vth sigma a device; L = 0.5 um lowers Vth
+* by 0.14 V at the bottom reference, cold.
+XM1 xp gp tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u
+XM2 xm gm tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u
+
+* Current-defined tail
+* Saturated with its gate at vt, so the integration current does not follow
+* the input common mode.
+XMt tail tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* Tail gate switch, vss in reset and vt in compare
+XMgN vt  ckc  tg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgP vt  ckcb tg vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMgR tg  ckcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMcP ckcb ckc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMcN ckcb ckc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Latch
+XM3 outn outp xp vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM4 outp outn xm vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM5 outn outp vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Reset
+XM7 outn ckc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM8 outp ckc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM9 xp   ckc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM10 xm  ckc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* Output inverters
+* Equal loads on both outputs; the one on outp only balances.
+XMoPn th   outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoNn th   outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMoPp thb  outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoNp thb  outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Ready NAND
+* Two stacks in opposite order, so that either output falling sees the same
+* pull-up load (j and j+1 decide opposite ways at the interpolation point).
+XMrP1 rdy outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrP2 rdy outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrN1 rdy outn rna vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrN2 rna outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrN3 rdy outp rnb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrN4 rnb outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Wire loads
+Xw1 outp vss cparasitic c=1f
+Xw2 outn vss cparasitic c=1f
+Xw3 rdy  vss cparasitic c=2f
+Xw4 th   vss cparasitic c=2f
+.ends latif_strongarm
