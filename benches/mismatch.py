@@ -15,7 +15,7 @@ import time
 from latif.bisect import Target, conversions, locate
 from latif.rig import ArrayRig, MAIN, INTERP, corner_from_environment
 
-STEPS = 8
+STEPS = 6
 
 
 def passes(corner):

@@ -16,7 +16,7 @@ import numpy
 from latif.bisect import Target, locate
 from latif.rig import CoreRig, MAIN, INTERP, corner_from_environment
 
-STEPS = 8
+STEPS = 6
 
 
 def targets(corner):

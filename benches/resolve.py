@@ -15,7 +15,7 @@ import numpy
 from latif.bisect import Target, locate
 from latif.rig import CoreRig, MAIN, INTERP, corner_from_environment
 
-STEPS = 8
+STEPS = 6
 OFFSET = 1e-3
 
 

@@ -137,7 +137,7 @@ class _Rig:
         """Times and values of a saved vector between start and stop."""
         times, data = self.session.vector("time"), self.session.vector(node)
         inside = (times >= start) & (times <= stop)
-        if not inside.any() or times[-1] < stop:
+        if not inside.any() or times[-1] < stop * (1 - 1e-9):
             raise ValueError(f"{node} has no record from {start!r} to {stop!r} s")
         return times[inside], data[inside]
 

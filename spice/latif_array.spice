@@ -54,6 +54,11 @@ Xw13 rdy13 vss cparasitic c=3f
 Xw14 rdy14 vss cparasitic c=3f
 Xw15 rdy15 vss cparasitic c=3f
 
+* Reference decoupling
+* The 16 tail gates load vrefn at every compare edge; 2 pF keeps that step
+* under 10 mV.
+XCdrn vrefn vss cap_cmim w=36.5u l=36.5u
+
 * Reference and clock wires
 Xwvt vrefn vss cparasitic c=40f
 Xwck ckc vss cparasitic c=60f
