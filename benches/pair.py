@@ -14,6 +14,7 @@ import time
 import numpy
 
 from latif.bisect import Target, locate
+from latif.measure import worst
 from latif.rig import CoreRig, MAIN, INTERP, corner_from_environment
 
 STEPS = 6
@@ -54,8 +55,8 @@ def main():
     for j in range(15):
         print(f"interp_{j:02d}_mv = {to_taps[j] * 1e3:.4f}")
         print(f"interp_main_{j:02d}_mv = {to_mains[j] * 1e3:.4f}")
-    print(f"interp_error_mv = {numpy.max(numpy.abs(to_taps)) * 1e3:.4f}")
-    print(f"interp_main_error_mv = {numpy.max(numpy.abs(to_mains)) * 1e3:.4f}")
+    print(f"interp_error_mv = {abs(worst(to_taps)) * 1e3:.4f}")
+    print(f"interp_main_error_mv = {abs(worst(to_mains)) * 1e3:.4f}")
     print(f"conversions = {count}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     return 0

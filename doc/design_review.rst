@@ -33,7 +33,8 @@ configuration.
      - Current-defined tail with its gate switched to vt on vrefn, input pair
        at L = 0.5 um, and a 150 fF hold capacitor on every isolated gate (see
        section 2).
-     - pair bench, all 15 pairs at every corner.
+     - pair bench, all 15 pairs at every corner. Worst pair 1.99 mV at tt,
+       2.90 mV at slow and 1.49 mV at fast on the schematic.
    * - DR3
      - The S/H held nothing in hold, and its pedestal moves thresholds with
        the input.
@@ -108,7 +109,7 @@ configuration.
      - jump bench, row convert_jump, typical corner, both modes.
    * - S3
      - The slice has one hold pin, so the array cannot have 16 independent
-       inputs.
+       inputs, and the mismatch bench cannot split them.
      - serious
      - latif_slice has holda and holdb; latif_core joins them to hold.
      - mismatch bench, with its inputs split.

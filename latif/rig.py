@@ -13,8 +13,7 @@ import dataclasses
 import os
 import pathlib
 
-import numpy
-
+from latif.measure import crossing
 from latif.ngspice import Session
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -143,13 +142,7 @@ class _Rig:
 
     def falling_edge(self, node, start, stop):
         """Time at which node falls through half the supply between start and stop."""
-        times, data = self.trace(node, start, stop)
-        level = self.corner.vdd / 2
-        below = numpy.flatnonzero((data[:-1] >= level) & (data[1:] < level))
-        if len(below) != 1:
-            raise ValueError(f"{node} falls {len(below)} times between {start!r} and {stop!r} s")
-        k = below[0]
-        return times[k] + (data[k] - level) / (data[k] - data[k + 1]) * (times[k + 1] - times[k])
+        return crossing(*self.trace(node, start, stop), self.corner.vdd / 2, rising=False)
 
     def close(self):
         self.session.close()

@@ -11,9 +11,41 @@ FAST ─────────────────────────
 
 ## 1. Results
 
-The table gives the figures of this first cut. Each names the run that made it. Every figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the real-number model is not built.
+This is the first cut on transistors. Every figure is from the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built.
 
-RESULTS_TABLE
+The figures come from one `signoff run signoff/latif.toml` on 2026-12-22 (called "the sign-off run" below), except where another run is named. Every figure is from the schematic, in fast mode unless a mode is given.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| convert, code error over the staircase, 10 MS/s and 1 MS/s | 1 LSB | 0 | 0 | 0 | met |
+| convert_jump, wrong codes, code centres 13 codes apart, both modes | 0 | 0 | | | met (own row) |
+| interpolation, worst interpolated threshold from its tap midpoint | 3 mV | 1.99 | 2.90 | 1.49 | met on the schematic; not yet extracted |
+| resolve, last output valid after the CLK falling edge | 40 ns | | 7.15 | | met |
+| power_1msps | 15 uW | 7.71 | | | met |
+| power_10msps | 120 uW | 78.2 | | | met |
+| sigma of main thresholds, 24 seeds | 4 mV | 2.3 to 5.4 | | | open: 8 of 16 over, seed 15 out of bracket |
+| sigma of interpolated thresholds, 24 seeds | 4 mV | 2.8 to 4.9 | | | open: 4 of 15 over |
+| sample_pedestal, worst of 0.55, 0.80 and 1.05 V | 0.5 mV | 0.83 | 0.85 | 0.88 | open (own row) |
+| sample_step, full-scale step down to 0.55 V | 0.5 mV | | 6.6 | | open (own row) |
+| clock_order, least gap between ordered clock edges | 0.3 ns | 0.50 | 0.51 | 0.47 | met (own row) |
+| model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
+
+The sigma figures are from `signoff sim signoff/latif.toml mismatch --corner tt`, over the 23 seeds that ran to the end; signoff itself gives the sigma rows no figure while one seed fails. The interpolated thresholds of the bottom, middle and top pairs, from their tap midpoints, are 1.99, -0.19 and -0.30 mV at tt, 0.47, -1.20 and -2.90 mV at slow, and 1.49, -0.61 and 0.12 mV at fast (pair bench, the sign-off run).
+
+The benches cost the following CPU time in the sign-off run, with eight runs sharing the machine's eight cores. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason). One conversion of latif_core costs 13 to 15 CPU seconds there.
+
+| Bench | Runs | Conversions a run | CPU seconds a run |
+|---|---|---|---|
+| convert | 6 (3 corners, 2 modes) | 35 | 465 to 515 |
+| jump | 2 | 35 | 516 to 521 |
+| pair | 3 | 188 | 2440 to 2777 |
+| mismatch | 24 at tt, 8 at slow, 8 at fast | 20 | about 270 (sim run above) |
+| resolve | 1 | 16 | 255 |
+| power | 2 | 12 | 458 to 460 |
+| sample | 3 | | 59 to 62 |
+| clock | 3 | | 81 to 96 |
+
+The whole sign-off run took 54 minutes on eight cores, with the three pair runs as the longest path. That is over the 30 minutes that CI aims at.
 
 ## 2. Use
 

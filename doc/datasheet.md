@@ -1,0 +1,74 @@
+# LATIF datasheet
+
+## 1. Description
+
+LATIF is a 5-bit flash ADC for IHP SG13G2. A bottom-plate sample-and-hold takes the input once a period, 16 NMOS-input StrongArm comparators compare it with the odd taps of an rhigh ladder, and 15 NAND SR time comparators place the even thresholds between them by noting which of two adjacent comparators decides first. A bubble-correcting encoder reads the time comparator at the thermometer transition and registers a binary code. FAST selects 10 MS/s, where a parallel ladder is switched in, or 1 MS/s.
+
+The thresholds are T(k) = VREFN + k LSB for k = 1 to 31, with LSB = (VREFP - VREFN)/32. Main comparator j (0 to 15) holds T(2j+1) and time comparator j (0 to 14) holds T(2j+2). The code is 0 when no main comparator is high, 31 when all are, and otherwise 2j + 1 + tc(j), where j is the highest main comparator that is high after bubble correction.
+
+## 2. Pins
+
+The pins of latif_core and the encoder are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | analog in | input, 0.55 to 1.05 V |
+| vrefp, vrefn | analog in | ladder references, 1.05 and 0.55 V; vrefn also biases the comparator tails |
+| clk | in | conversion clock, 50% duty, 1 MHz or 10 MHz |
+| fast | in | high for 10 MS/s |
+| ckreg | out | register clock for the encoder, a buffered copy of clk |
+| th0 to th15 | out | main comparator decisions, low in reset |
+| tc0 to tc14 | out | time comparator decisions, low in reset |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| code[4:0] | out (encoder) | registered code |
+| rst_n | in (encoder) | asynchronous reset to code 0, active low |
+
+## 3. Timing
+
+The order of events in one period is given below. The code of a sample is registered at the next CLK rise, half a period after its sampling edge. The first code after a change of FAST is not guaranteed.
+
+| Event | Order |
+|---|---|
+| CLK rises | ckreg rises, ckc falls (comparators reset), con rises (gates rejoin hold and taps), ph1 rises (track) |
+| CLK falls | ph1e falls (sampling instant), ph1 falls, ph1e rises (bottom plate grounded for the hold), con falls (gates isolated), ckc rises (compare) |
+
+## 4. Characteristics
+
+The figures below come from ngspice on the schematic, with junction areas and estimated wire loads, through the benches of the sign-off configuration. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open. Each figure names its run.
+
+The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a run is named, the figure is from `signoff run signoff/latif.toml` of 2026-12-22.
+
+| Parameter | Condition | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| Code error, 32-step staircase at code centres | 1 MS/s and 10 MS/s | 0 | 0 | 0 | LSB |
+| Wrong codes, code centres 13 codes apart | both modes | 0 | | | |
+| Worst interpolated threshold from tap midpoint | 10 MS/s | 1.99 | 2.90 | 1.49 | mV |
+| Worst interpolated threshold from main-threshold midpoint | 10 MS/s | 2.44 | 4.64 | 1.95 | mV |
+| Tap voltage at the fall of con, from T(2j+1) | 10 MS/s | -0.90 to -0.36 | -0.86 to -0.21 | -0.96 to -0.27 | mV |
+| Last th or tc valid after CLK falls, 1 mV from threshold | 10 MS/s | | 7.15 | | ns |
+| Supply and reference power | 1 MS/s | 7.71 | | | uW |
+| Supply and reference power | 10 MS/s | 78.2 | | | uW |
+| Main threshold sigma, 23 seeds (1) | 10 MS/s | 2.3 to 5.4 | | | mV |
+| Interpolated threshold sigma, 23 seeds (1) | 10 MS/s | 2.8 to 4.9 | | | mV |
+| S/H pedestal, worst of 0.55, 0.80 and 1.05 V | 10 MS/s | 0.83 | 0.85 | 0.88 | mV |
+| S/H error after a full-scale step down to 0.55 V | 10 MS/s | 1.16 | 6.6 | 0.47 | mV |
+| Least gap between ordered clock edges | both rates | 0.50 | 0.51 | 0.47 | ns |
+
+(1) From `signoff sim signoff/latif.toml mismatch --corner tt`, over the seeds that ran to the end. Seed 15 put main threshold 15 more than one LSB below its nominal value, so that run stopped.
+
+Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, the encoder's routed slack, the extracted slice, and the 1 MS/s mismatch run.
+
+## 5. Blocks
+
+The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_cmim.
+
+| Block | Contents |
+|---|---|
+| latif_sample | 2 pF cap_cmim hold capacitor, 4 um NMOS bottom-plate switch with its dummy, CMOS top-plate switch (NMOS 40/0.4 um, PMOS 40/0.2 um) with fitted dummies on the hold side |
+| latif_ladder | main ladder of 32 rhigh units of 12.5 kOhm (166 um2), parallel ladder of 32 units of 1.25 kOhm (170 um2) tied to vrefn and joined at vrefp by a 160 um PMOS and at every tap by a CMOS switch, 37.5 fF on every tap |
+| latif_strongarm | input pair 10/0.5 um behind 1 um CMOS isolation switches, 150 fF cap_cmim on each gate, current-defined tail 4/0.5 um with its gate switched between vss and vt, symmetric ready NAND |
+| latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs |
+| latif_slice | two comparators and their time comparator |
+| latif_clock | starved-inverter delay taps and the phase logic |
+| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, 2 pF vrefn decoupling |
+| latif_encoder | SystemVerilog, synthesised to 88 sg13g2_stdcell cells |
