@@ -25,8 +25,9 @@ def _record(times, data):
         raise MeasureError(f"record of {len(times)} times and {len(data)} values")
     if not (numpy.isfinite(times).all() and numpy.isfinite(data).all()):
         raise MeasureError("record holds NaN or inf")
-    if numpy.any(numpy.diff(times) <= 0):
-        raise MeasureError("record times do not rise")
+    # A stop and resume can repeat a time point, so equal times are kept.
+    if numpy.any(numpy.diff(times) < 0):
+        raise MeasureError("record times fall")
     return times, data
 
 
