@@ -13,7 +13,7 @@ FAST ─────────────────────────
 
 This is the first cut on transistors. Every figure is from the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built.
 
-The figures come from one `signoff run signoff/latif.toml` on 2026-12-22 (called "the sign-off run" below), except where another run is named. Every figure is from the schematic, in fast mode unless a mode is given.
+The figures come from one `signoff run signoff/latif.toml` on 2026-12-22 (called "the sign-off run" below), except where another run is named, in fast mode unless a mode is given.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The benches cost the following CPU time in the sign-off run, with eight runs sha
 | jump | 2 | 35 | 516 to 521 |
 | pair | 3 | 188 | 2440 to 2777 |
 | mismatch | 24 at tt, 8 at slow, 8 at fast | 20 | about 270 (sim run above) |
-| resolve | 1 | 16 | 255 |
+| resolve | 1 | 18 | 255 |
 | power | 2 | 12 | 458 to 460 |
 | sample | 3 | | 59 to 62 |
 | clock | 3 | | 81 to 96 |
