@@ -39,13 +39,13 @@ The benches cost the following CPU time in the sign-off run, with eight runs sha
 | convert | 6 (3 corners, 2 modes) | 35 | 465 to 515 |
 | jump | 2 | 35 | 516 to 521 |
 | pair | 3 | 188 | 2440 to 2777 |
-| mismatch | 24 at tt, 8 at slow, 8 at fast | 20 | about 270 (sim run above) |
+| mismatch | 24 at tt | 20 | about 270 (sim run above) |
 | resolve | 1 | 18 | 255 |
 | power | 2 | 12 | 458 to 460 |
 | sample | 3 | | 59 to 62 |
 | clock | 3 | | 81 to 96 |
 
-The whole sign-off run took 54 minutes on eight cores, with the three pair runs as the longest path. That is over the 30 minutes that CI aims at.
+The whole sign-off run took 54 minutes on eight cores, and the final run of .ci/run on a clean clone 51 minutes, with the three pair runs as the longest path. That is over the 30 minutes that CI aims at.
 
 ## 2. Use
 
