@@ -5,13 +5,16 @@ LATIF convert: 32-step staircase at code centres
 
 .param vdd=1.2 vrefp=1.05 vrefn=0.55 fast=1
 .include benches/core_rig.inc
+
+Vfst fastd 0 {fast*vdd}
 .include benches/encoder_cosim.inc
 
 * Staircase
 * Sample n (CLK fall at n*per + per/2) holds code n-2, clamped to 0..31. Each
-* step comes 2 ns after the previous sampling edge, so it settles for nearly
-* a whole period.
-Bstair vsrc 0 v = vrefn + lsb*(0.5 + min(31, max(0, floor((time - per/2 - 2n)/per) + 1 - 2)))
+* step comes 5 ns after the previous sampling edge, once the top plate has
+* opened and con has fallen at every corner, so it settles for nearly a
+* whole period.
+Bstair vsrc 0 v = vrefn + lsb*(0.5 + min(31, max(0, floor((time - per/2 - 5n)/per) + 1 - 2)))
 
 * Expected code
 * The register takes sample n at the CLK rise (n+1)*per, half a period after

@@ -19,9 +19,8 @@ Rrn  vrn  vrefn 20
 
 * Clock and mode through kit buffers
 * CLK starts high, falls at n*per + per/2 (sampling edge of sample n) and
-* rises at n*per.
+* rises at n*per. The deck drives fastd, so that a run can change the mode.
 Vclk clkd 0 pulse({vdd} 0 {per/2} 1n 1n {per/2-1n} {per})
-Vfst fastd 0 {fast*vdd}
 Xbclk clk  clkd  vddb 0 sg13g2_buf_2
 Xbfst fast fastd vddb 0 sg13g2_buf_2
 

@@ -5,14 +5,16 @@ LATIF jump: code centres in a scrambled order
 
 .param vdd=1.2 vrefp=1.05 vrefn=0.55 fast=1
 .include benches/core_rig.inc
+
+Vfst fastd 0 {fast*vdd}
 .include benches/encoder_cosim.inc
 
 * Input sequence
 * Sample n holds code 13(n-2) mod 32, so consecutive codes lie 13 or 19 codes
 * apart and every time-comparator bit is read in both states. Samples 0 and 1
-* hold code 0.
+* hold code 0. Each step comes 5 ns after a sampling edge.
 .param stride = 13
-Bidx idx 0 v = max(0, floor((time - per/2 - 2n)/per) + 1 - 2)
+Bidx idx 0 v = max(0, floor((time - per/2 - 5n)/per) + 1 - 2)
 Bcode_in cin 0 v = stride*v(idx) - 32*floor(stride*v(idx)/32)
 Bjump vsrc 0 v = vrefn + lsb*(0.5 + v(cin))
 

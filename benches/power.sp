@@ -5,6 +5,8 @@ LATIF power: supply and reference power over ten conversions
 
 .param vdd=1.2 vrefp=1.05 vrefn=0.55 fast=1
 .include benches/core_rig.inc
+
+Vfst fastd 0 {fast*vdd}
 .include build/encoder/latif_encoder.spice
 
 * Input
@@ -23,14 +25,23 @@ Xld2 code2 0 cparasitic c=5f
 Xld1 code1 0 cparasitic c=5f
 Xld0 code0 0 cparasitic c=5f
 
+* Reference currents by direction
+* A reference buffer dissipates whether it sources or sinks, so each
+* direction of VREFP and VREFN counts by its magnitude.
+Brp_out rp_out 0 v = max(-i(vrp), 0)
+Brp_in  rp_in  0 v = max(i(vrp), 0)
+Brn_out rn_out 0 v = max(-i(vrn), 0)
+Brn_in  rn_in  0 v = max(i(vrn), 0)
+
 * Power
-* VREFN sinks the ladder current and is counted by its magnitude.
 .tran {per/200} {12*per}
-.meas tran ivdd avg i(vdd) from={2*per} to={12*per}
-.meas tran ivrp avg i(vrp) from={2*per} to={12*per}
-.meas tran ivrn avg i(vrn) from={2*per} to={12*per}
-.meas tran vdd_uw param='-ivdd*vdd*1e6'
-.meas tran vrefp_uw param='-ivrp*vrefp*1e6'
-.meas tran vrefn_uw param='abs(ivrn)*vrefn*1e6'
+.meas tran ivdd    avg i(vdd)     from={2*per} to={12*per}
+.meas tran irp_out avg v(rp_out)  from={2*per} to={12*per}
+.meas tran irp_in  avg v(rp_in)   from={2*per} to={12*per}
+.meas tran irn_out avg v(rn_out)  from={2*per} to={12*per}
+.meas tran irn_in  avg v(rn_in)   from={2*per} to={12*per}
+.meas tran vdd_uw   param='-ivdd*vdd*1e6'
+.meas tran vrefp_uw param='(irp_out + irp_in)*vrefp*1e6'
+.meas tran vrefn_uw param='(irn_out + irn_in)*vrefn*1e6'
 .meas tran total_uw param='vdd_uw + vrefp_uw + vrefn_uw'
 .end

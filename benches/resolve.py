@@ -4,18 +4,29 @@
 # -----------------------------------------------------------------------------
 """Holds the input 1 mV either side of the located main threshold 0 and of
 the located interpolated threshold 0, and times the last th or tc to settle
-within 10% of a rail after the CLK falling edge.
+within 10% of a rail after the CLK falling edge. Every output must also
+settle to the value that its input asks for.
 """
 
 import sys
 import time
 
-from latif.bisect import Target, locate
+from latif.bisect import Target, conversions, locate
 from latif.measure import settle_time
 from latif.rig import CoreRig, MAIN, INTERP, corner_from_environment
 
 STEPS = 6
 OFFSET = 1e-3
+
+
+def expected(corner, vin, located):
+    """Output levels for an input, from the located thresholds where known."""
+    levels = {}
+    for j, node in enumerate(MAIN):
+        levels[node] = vin > located.get(f"main{j}", corner.threshold(2 * j + 1))
+    for j, node in enumerate(INTERP):
+        levels[node] = vin > located.get(f"interp{j}", corner.threshold(2 * j + 2))
+    return levels
 
 
 def main():
@@ -24,20 +35,33 @@ def main():
     targets = [Target("main0", corner.threshold(1), corner.lsb, "vsrc", MAIN[0]),
                Target("interp0", corner.threshold(2), corner.lsb, "vsrc", INTERP[0])]
     cases = {}
+    wrong = []
 
-    with CoreRig(corner, corner.folder / "resolve.log", len(targets) * STEPS + 4) as rig:
+    with CoreRig(corner, corner.folder / "resolve.log", conversions(targets, STEPS) + 4,
+                 start=corner.threshold(1)) as rig:
         located = locate(rig.convert, targets, STEPS, high=corner.vdd)
         for name in ("main0", "interp0"):
             for sign in (1, -1):
-                rig.convert({"vsrc": located[name] + sign * OFFSET})
+                vin = located[name] + sign * OFFSET
+                readings = rig.convert({"vsrc": vin})
+                case = f"{name}_{'above' if sign > 0 else 'below'}"
+                for node, high in expected(corner, vin, located).items():
+                    if (readings[node] > corner.vdd / 2) != high:
+                        wrong.append(f"{case} {node}")
                 edge = rig.falling_edge("clk", rig.sample_time() - corner.period / 4, rig.sample_time() + corner.period / 4)
                 last = max(settle_time(*rig.trace(node, edge, rig.strobe_time()), corner.vdd) for node in MAIN + INTERP)
-                cases[f"{name}_{'above' if sign > 0 else 'below'}"] = (last - edge) * 1e9
+                cases[case] = (last - edge) * 1e9
+        count = rig.count
 
     for case, ns in cases.items():
         print(f"{case}_ns = {ns:.3f}")
-    print(f"valid_ns = {max(cases.values()):.3f}")
+    print(f"wrong_outputs = {len(wrong)}")
+    print(f"conversions = {count}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
+    if wrong:
+        print("outputs at the wrong level: " + ", ".join(wrong))
+        return 1
+    print(f"valid_ns = {max(cases.values()):.3f}")
     return 0
 
 

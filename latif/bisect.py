@@ -6,9 +6,12 @@
 
 Targets on distinct sources are bisected together, so one conversion moves
 every one of them a step. Targets that share a source are taken in turn.
-A search whose last bracket touches an end of its starting bracket fails,
+Each round starts with a settling conversion at the bracket centres, whose
+decisions are not used, so the first step never follows a large jump. A
+search whose last bracket touches an end of its starting bracket fails,
 because both a threshold outside the bracket and a decision of the wrong
-sense walk to an edge.
+sense walk to an edge. A located threshold is then confirmed by one
+conversion below it and one above it.
 """
 
 import collections.abc
@@ -70,13 +73,13 @@ def _check_steps(steps):
         raise ValueError(f"steps must be a positive integer, not {steps!r}")
 
 
-def conversions(targets, steps):
-    """Number of conversions that locate() makes for these targets."""
+def conversions(targets, steps, *, settle=True, confirm=True):
+    """Number of conversions that search() and locate() make for these targets."""
     _check_steps(steps)
-    return len(_groups(list(targets))) * steps
+    return len(_groups(list(targets))) * (steps + int(settle) + 2 * int(confirm))
 
 
-def _decision(readings, target, high):
+def _reading(readings, target):
     if not isinstance(readings, collections.abc.Mapping):
         raise BisectError(f"convert returned {type(readings).__name__}, not a mapping")
     if target.output not in readings:
@@ -89,6 +92,11 @@ def _decision(readings, target, high):
     reading = float(reading)
     if math.isnan(reading):
         raise BisectError(f"{target.name}: output {target.output} reads NaN")
+    return reading
+
+
+def _decision(readings, target, high):
+    reading = _reading(readings, target)
     if reading > HIGH_LEVEL * high:
         above = True
     elif reading < LOW_LEVEL * high:
@@ -102,14 +110,25 @@ def _level(target, cell, cells):
     return target.nominal + target.halfwidth * (2 * cell / cells - 1)
 
 
-def locate(convert, targets, steps, *, high=1.0):
-    """Thresholds by name, each the midpoint of its last bracket.
+@dataclasses.dataclass
+class Search:
+    """Located thresholds by name, and the targets that could not be located."""
+
+    values: dict
+    failures: dict
+
+
+def search(convert, targets, steps, *, high=1.0, settle=True, confirm=True):
+    """Bisect every target; a target that cannot be located is listed, not raised.
 
     `convert` takes the voltage of every source in the group being stepped
     and returns output readings (logic volts or 0/1) by name. A reading is a
-    decision above 0.9 or below 0.1 of `high`, and anything else raises
-    BisectError. A group with a threshold at an edge raises before the next
-    group is run.
+    decision above 0.9 or below 0.1 of `high`. A missing, garbled, NaN or
+    unsettled reading raises BisectError, since it means the conversion
+    itself went wrong. A threshold at an edge of its bracket, or one whose
+    confirmation reads the wrong way, goes into `failures` with the reason,
+    and its value is still given. The confirming conversions sit one final
+    cell beyond each end of the last bracket.
     """
     _check_steps(steps)
     if not (math.isfinite(high) and high > 0):
@@ -120,10 +139,16 @@ def locate(convert, targets, steps, *, high=1.0):
 
     # Brackets count in cells of the final width, which keeps the edge test exact
     cells = 2 ** steps
-    result = {}
+    values = {}
+    failures = {}
     for group in _groups(targets):
         low = {target.name: 0 for target in group}
         span = {target.name: cells for target in group}
+
+        if settle:
+            readings = convert({target.source: target.nominal for target in group})
+            for target in group:
+                _reading(readings, target)
 
         for _ in range(steps):
             levels = {
@@ -137,12 +162,30 @@ def locate(convert, targets, steps, *, high=1.0):
                     low[target.name] += half
                 span[target.name] = half
 
-        failed = []
         for target in group:
             middle = _level(target, low[target.name] + 0.5, cells)
+            values[target.name] = middle
             if low[target.name] in (0, cells - 1):
-                failed.append(f"{target.name} at {middle!r}")
-            result[target.name] = middle
-        if failed:
-            raise BisectError("outside its bracket: " + ", ".join(failed))
-    return result
+                failures[target.name] = f"at the edge of its bracket, {middle!r}"
+
+        if confirm:
+            for side, offset in (("below", -1.5), ("above", 1.5)):
+                levels = {target.source: _level(target, low[target.name] + 0.5 + offset, cells)
+                          for target in group}
+                readings = convert(dict(levels))
+                for target in group:
+                    if _decision(readings, target, high) != (side == "above"):
+                        failures.setdefault(target.name, f"reads the wrong way just {side} {values[target.name]!r}")
+    return Search(values, failures)
+
+
+def locate(convert, targets, steps, *, high=1.0, settle=True, confirm=True):
+    """Thresholds by name, each the midpoint of its last bracket.
+
+    As search(), but a threshold that cannot be located raises BisectError
+    once every group has run.
+    """
+    found = search(convert, targets, steps, high=high, settle=settle, confirm=confirm)
+    if found.failures:
+        raise BisectError("not located: " + ", ".join(f"{name} {why}" for name, why in found.failures.items()))
+    return found.values

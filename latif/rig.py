@@ -144,6 +144,12 @@ class _Rig:
         """Time at which node falls through half the supply between start and stop."""
         return crossing(*self.trace(node, start, stop), self.corner.vdd / 2, rising=False)
 
+    def at_isolation(self, nodes):
+        """Values of saved nodes when con falls in the last conversion."""
+        start = self.sample_time()
+        fall = self.falling_edge(self.con, start, start + self.corner.period / 4)
+        return self.session.values(nodes, fall)
+
     def close(self):
         self.session.close()
 
@@ -157,9 +163,11 @@ class _Rig:
 class CoreRig(_Rig):
     """latif_core with the bench's source impedance, references and clock."""
 
+    con = "xdut.con"
+    taps = [f"xdut.xarray.tap{j}" for j in range(16)]
+
     def __init__(self, corner, log, conversions, start=None):
         start = corner.threshold(16) if start is None else start
-        taps = [f"v(xdut.xarray.tap{j})" for j in range(16)]
         lines = [
             "* latif_core rig",
             f'.include "{corner.header}"',
@@ -167,9 +175,10 @@ class CoreRig(_Rig):
             f'.include "{_stdcells()}"',
             f".param fast={corner.fast}",
             f'.include "{ROOT}/benches/core_rig.inc"',
+            "Vfst fastd 0 {fast*vdd}",
             f"Vsrc vsrc 0 dc {start}",
             ".save " + " ".join(f"v({name})" for name in MAIN + INTERP),
-            ".save v(clk) v(ckreg) v(xdut.con) v(xdut.hold) v(vin) " + " ".join(taps),
+            ".save v(clk) v(ckreg) v(xdut.con) v(xdut.hold) v(vin) " + " ".join(f"v({tap})" for tap in self.taps),
         ]
         super().__init__(corner, lines, ["vsrc"], log, conversions)
 
@@ -180,6 +189,9 @@ class ArrayRig(_Rig):
     Each input is driven through 1 kOhm onto 200 fF, about one sixteenth of
     the hold node, so that the comparators keep their own inputs.
     """
+
+    con = "con"
+    taps = [f"xarray.tap{j}" for j in range(16)]
 
     def __init__(self, corner, log, conversions):
         lines = [
@@ -195,4 +207,5 @@ class ArrayRig(_Rig):
                       f"Rs{j} s{j} in{j} 1k",
                       f"Cs{j} in{j} 0 200f"]
         lines.append(".save " + " ".join(f"v({name})" for name in MAIN + INTERP))
+        lines.append(".save v(con) " + " ".join(f"v({tap})" for tap in self.taps))
         super().__init__(corner, lines, [f"vs{j}" for j in range(16)], log, conversions)

@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from latif.bisect import BisectError, Target, conversions, locate
+from latif.bisect import BisectError, Target, conversions, locate, search
 
 VREFN = 0.55
 VREFP = 1.05
@@ -88,7 +88,7 @@ def test_flash_thresholds_found(offsets):
     assert sorted(found) == sorted(truth)
     for name, value in truth.items():
         assert abs(found[name] - value) < TOLERANCE, name
-    assert flash.calls == conversions(main + interp, STEPS) == 31 * STEPS
+    assert flash.calls == conversions(main + interp, STEPS) == 31 * (STEPS + 3)
 
 
 def test_ideal_thresholds_are_the_nominal_levels():
@@ -109,7 +109,7 @@ def test_falling_output():
     assert abs(found["main05"] - flash.taps[5]) < TOLERANCE
 
     rising = Target("main05", VREFN + 11 * LSB, LSB, "vin", "th5")
-    with pytest.raises(BisectError, match="outside its bracket"):
+    with pytest.raises(BisectError, match="edge of its bracket"):
         locate(inverted, [rising], STEPS, high=VDD)
 
 
@@ -122,7 +122,7 @@ def test_swapped_ready_order_raises():
     found = locate(flash.convert, main, STEPS, high=VDD)
     assert abs(found["main03"] - flash.taps[3]) < TOLERANCE
     for target in interp:
-        with pytest.raises(BisectError, match="outside its bracket"):
+        with pytest.raises(BisectError, match="edge of its bracket"):
             locate(flash.convert, [target], STEPS, high=VDD)
 
 
@@ -138,7 +138,7 @@ def test_halved_full_scale():
         assert abs(found[name] - value) < TOLERANCE, name
 
     full = sum(flash_targets(), [])
-    with pytest.raises(BisectError, match="outside its bracket"):
+    with pytest.raises(BisectError, match="edge of its bracket"):
         locate(flash.convert, full, STEPS, high=VDD)
 
 
@@ -157,7 +157,7 @@ def test_bracket_edges(place, inside):
     if inside:
         assert abs(locate(convert, [target], STEPS)["t"] - threshold) < TOLERANCE
     else:
-        with pytest.raises(BisectError, match="outside its bracket"):
+        with pytest.raises(BisectError, match="edge of its bracket"):
             locate(convert, [target], STEPS)
 
 
@@ -168,7 +168,7 @@ def test_final_width_is_bracket_over_two_to_the_steps():
         return {"out": 1.0 if levels["in"] > threshold else 0.0}
 
     for steps in (4, 9, 14):
-        found = locate(convert, [Target("t", 0.8, LSB, "in", "out")], steps)["t"]
+        found = locate(convert, [Target("t", 0.8, LSB, "in", "out")], steps, confirm=False)["t"]
         half = LSB / 2 ** steps
         assert abs(found - threshold) <= half
         cells = (found - (0.8 - LSB)) / half
@@ -183,7 +183,7 @@ def test_distinct_sources_step_together():
                for j in range(16)]
     found = locate(array.convert, targets, STEPS, high=VDD)
 
-    assert len(array.levels) == conversions(targets, STEPS) == STEPS
+    assert len(array.levels) == conversions(targets, STEPS) == STEPS + 3
     assert all(len(levels) == 16 for levels in array.levels)
     for j in range(16):
         assert abs(found[f"main{j:02d}"] - array.taps[j]) < TOLERANCE
@@ -206,8 +206,8 @@ def test_shared_sources_step_in_turn():
     targets = [Target(name, nominal[name], LSB, sources[name], name) for name in nominal]
     found = locate(convert, targets, STEPS)
 
-    assert conversions(targets, STEPS) == len(seen) == 2 * STEPS
-    assert seen == [["a", "b"]] * STEPS + [["a"]] * STEPS
+    assert conversions(targets, STEPS) == len(seen) == 2 * (STEPS + 3)
+    assert seen == [["a", "b"]] * (STEPS + 3) + [["a"]] * (STEPS + 3)
     for name, value in thresholds.items():
         assert abs(found[name] - value) < TOLERANCE, name
 
@@ -216,10 +216,13 @@ def test_conversion_counts():
     main, interp = flash_targets()
     split = [Target(f"m{j}", 0.6, LSB, f"in{j}", f"th{j}") for j in range(16)]
     extra = Target("x", 0.6, LSB, "in3", "tc3")
-    assert conversions(main, 9) == 16 * 9
-    assert conversions(main + interp, 7) == 31 * 7
-    assert conversions(split, 9) == 9
-    assert conversions(split + [extra], 9) == 18
+    assert conversions(main, 9) == 16 * 12
+    assert conversions(main + interp, 7) == 31 * 10
+    assert conversions(split, 9) == 12
+    assert conversions(split + [extra], 9) == 24
+    assert conversions(split, 9, settle=False, confirm=False) == 9
+    assert conversions(split, 9, settle=False) == 11
+    assert conversions(split, 9, confirm=False) == 10
     with pytest.raises(ValueError):
         conversions(split, 0)
 
@@ -284,3 +287,103 @@ def test_bad_arguments():
         locate(lambda levels: {}, one_target() * 2, STEPS)
     with pytest.raises(ValueError):
         locate(lambda levels: {}, [], STEPS)
+
+
+# --- Settling and confirmation -----------------------------------------------
+
+class Sluggish:
+    """Comparator whose input settles only part of the way in one conversion.
+
+    Each conversion sees the previous level plus `share` of the jump to the
+    new one, as a gate that lags its hold node would.
+    """
+
+    def __init__(self, threshold, start, share=0.5):
+        self.threshold = threshold
+        self.seen = start
+        self.share = share
+        self.levels = []
+
+    def convert(self, levels):
+        self.levels.append(levels["in"])
+        self.seen += self.share * (levels["in"] - self.seen)
+        return {"out": 1.0 if self.seen > self.threshold else 0.0}
+
+
+def test_settling_conversion_comes_first_at_the_centre():
+    comparator = Sluggish(0.8 + 0.2 * LSB, start=0.8)
+    search(comparator.convert, one_target(), STEPS)
+    assert comparator.levels[0] == 0.8
+    assert len(comparator.levels) == STEPS + 3
+
+
+def test_search_after_a_large_jump_needs_the_settling_conversion():
+    threshold = 0.8 + 0.1 * LSB
+    settled = search(Sluggish(threshold, start=1.05, share=0.99).convert, one_target(), STEPS)
+    assert not settled.failures
+    assert abs(settled.values["t"] - threshold) < TOLERANCE
+
+    unsettled = search(Sluggish(threshold, start=1.05, share=0.99).convert, one_target(), STEPS, settle=False)
+    assert "t" in unsettled.failures
+
+
+def test_confirmation_levels_sit_beyond_the_last_bracket():
+    threshold = 0.8 + 0.3 * LSB
+    levels = []
+
+    def convert(applied):
+        levels.append(applied["in"])
+        return {"out": 1.0 if applied["in"] > threshold else 0.0}
+
+    found = locate(convert, one_target(), STEPS)["t"]
+    cell = 2 * LSB / 2 ** STEPS
+    assert levels[-2] == pytest.approx(found - 1.5 * cell, abs=1e-12)
+    assert levels[-1] == pytest.approx(found + 1.5 * cell, abs=1e-12)
+
+
+class Hysteretic:
+    """Comparator that keeps its last decision within ±width of its threshold."""
+
+    def __init__(self, threshold, width):
+        self.threshold = threshold
+        self.width = width
+        self.above = False
+
+    def convert(self, levels):
+        level = levels["in"]
+        if level > self.threshold + self.width:
+            self.above = True
+        elif level < self.threshold - self.width:
+            self.above = False
+        return {"out": 1.0 if self.above else 0.0}
+
+
+@pytest.mark.parametrize("width, caught", [(0.0, False), (0.4 * LSB, True)])
+def test_confirmation_catches_a_history_dependent_decision(width, caught):
+    found = search(Hysteretic(0.8, width).convert, one_target(), STEPS)
+    assert ("t" in found.failures) == caught
+    if caught:
+        assert "wrong way" in found.failures["t"]
+        with pytest.raises(BisectError, match="not located"):
+            locate(Hysteretic(0.8, width).convert, one_target(), STEPS)
+
+
+def test_a_failed_target_voids_only_itself():
+    thresholds = {"in0": 0.62, "in1": 0.70 + 1.5 * LSB, "in2": 0.781}
+    nominal = {"in0": 0.62, "in1": 0.70, "in2": 0.78}
+
+    def convert(levels):
+        return {f"out{j}": 1.0 if levels[f"in{j}"] > thresholds[f"in{j}"] else 0.0 for j in range(3)}
+
+    targets = [Target(f"t{j}", nominal[f"in{j}"], LSB, f"in{j}", f"out{j}") for j in range(3)]
+    for order in (targets, targets[::-1]):
+        found = search(convert, order, STEPS)
+        assert list(found.failures) == ["t1"]
+        assert "edge" in found.failures["t1"]
+        assert abs(found.values["t0"] - 0.62) < TOLERANCE
+        assert abs(found.values["t2"] - 0.781) < TOLERANCE
+
+
+def test_nan_in_the_settling_conversion_raises():
+    with pytest.raises(BisectError, match="NaN"):
+        search(lambda levels: {"out": math.nan}, one_target(), STEPS)
