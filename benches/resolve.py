@@ -4,8 +4,10 @@
 # -----------------------------------------------------------------------------
 """Holds the input 1 mV either side of the located main threshold 0 and of
 the located interpolated threshold 0, and times the last th or tc to settle
-within 10% of a rail after the CLK falling edge. Every output must also
-settle to the value that its input asks for.
+within 10% of a rail after the CLK falling edge. Every th, and every tc
+within two LSB of the input, must also settle to the value that the input
+asks for. A time comparator further away races two comparators that both
+have a large overdrive, and the encoder never reads it.
 """
 
 import sys
@@ -17,6 +19,7 @@ from latif.rig import CoreRig, MAIN, INTERP, corner_from_environment
 
 STEPS = 6
 OFFSET = 1e-3
+READ_LSB = 2
 
 
 def expected(corner, vin, located):
@@ -25,7 +28,8 @@ def expected(corner, vin, located):
     for j, node in enumerate(MAIN):
         levels[node] = vin > located.get(f"main{j}", corner.threshold(2 * j + 1))
     for j, node in enumerate(INTERP):
-        levels[node] = vin > located.get(f"interp{j}", corner.threshold(2 * j + 2))
+        if abs(vin - corner.threshold(2 * j + 2)) < READ_LSB * corner.lsb:
+            levels[node] = vin > located.get(f"interp{j}", corner.threshold(2 * j + 2))
     return levels
 
 
@@ -37,12 +41,14 @@ def main():
     cases = {}
     wrong = []
 
-    with CoreRig(corner, corner.folder / "resolve.log", conversions(targets, STEPS) + 4,
+    # Each case is held for one conversion before the one that is timed.
+    with CoreRig(corner, corner.folder / "resolve.log", conversions(targets, STEPS) + 8,
                  start=corner.threshold(1)) as rig:
         located = locate(rig.convert, targets, STEPS, high=corner.vdd)
         for name in ("main0", "interp0"):
             for sign in (1, -1):
                 vin = located[name] + sign * OFFSET
+                rig.convert({"vsrc": vin})
                 readings = rig.convert({"vsrc": vin})
                 case = f"{name}_{'above' if sign > 0 else 'below'}"
                 for node, high in expected(corner, vin, located).items():

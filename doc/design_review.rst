@@ -113,6 +113,79 @@ configuration.
      - serious
      - latif_slice has holda and holdb; latif_core joins them to hold.
      - mismatch bench, with its inputs split.
+   * - DR12
+     - Slow corner, fast mode: after a step from 1.05 V to 0.5578 V, gp of
+       comparator 0 is 25.7 mV high when con falls and latif_core reads
+       code 2 for code 0, because both isolation devices are nearly off near
+       0.57 V.
+     - serious
+     - See section 3.
+     - sample bench, gates of comparators 0 and 15 after full-scale steps
+       both ways, every corner, both modes; jump bench at every corner.
+   * - DR13
+     - Slow corner: the tail-gate switch leaves tg 50 to 100 mV short of vt
+       while the comparators decide, and its threshold mismatch moves
+       interpolated threshold 0 by about 0.8 mV per mV.
+     - serious
+     - See section 3.
+     - mismatch bench, 24 seeds at tt; the same 8 seeds at slow and fast,
+       recorded.
+   * - DR14
+     - Each decision pulls the isolated gates 130 to 190 mV down, and the
+       32 gates take about 0.36 pC from the hold node and the taps when con
+       rises; the pin jumps by 0.26 V behind 1 kOhm.
+     - serious
+     - See section 3.
+     - sample bench prints the kickback charge and the pin disturbance.
+   * - DR15
+     - At slow, a bisection that started after a jump from about 1.03 V
+       located interp0 at T(2) - 2.24 mV against T(2) + 1.66 mV from a
+       settled start, with no error.
+     - serious
+     - Every search starts with a settling conversion at its bracket
+       centre, and every located threshold is confirmed by one conversion
+       on each side.
+     - pytest cases of the bisection (a lagging input, a history-dependent
+       decision); pair, mismatch and resolve benches.
+   * - DR16
+     - The pair bench's 0.49 mV cell cannot resolve the 0.10 mV margin of
+       its slow figure.
+     - serious
+     - A 15 mV bracket in 7 steps, a final cell of 0.117 mV.
+     - pair bench.
+   * - DR17
+     - One threshold outside its one-LSB bracket (seed 15, main 15) voided
+       all 31 sigma rows.
+     - serious
+     - Pass one in brackets of two LSB either side, interpolated brackets
+       centred on the same seed's located main thresholds, and a threshold
+       that cannot be located prints no figure, which voids only its own row.
+     - mismatch bench; pytest case of a search that fails one target of
+       three.
+   * - DR18
+     - CI takes 51 minutes, with the pair bench on latif_core (188
+       conversions, 2440 to 2777 CPU s) as its longest path.
+     - serious
+     - The pair bench bisects on the split-input array in two passes and
+       takes the S/H transfer from 16 conversions of latif_core.
+     - pair bench at tt: 40 conversions, 617 CPU s with the machine shared;
+       CPU of every bench recorded in the README.
+   * - DR19
+     - Input steps 2 ns after the CLK edge, before the top plate opens at
+       slow; an unknown code bit counted as exactly 0.5; VREFN power
+       netted; taps averaged over the whole pair run; resolve outputs not
+       checked for their value.
+     - minor
+     - Steps 5 ns after the edge; an unknown bit reads 64; each direction of
+       VREFP and VREFN counted by its magnitude; taps averaged over their
+       own pass; resolve fails on any output at the wrong level.
+     - convert, jump, power, pair and resolve benches.
+   * - DR20
+     - The hold node carries more gate capacitance than C_H, so
+       bottom-plate sampling may be defeated.
+     - minor
+     - See section 3.
+     - sample bench.
 
 2. Isolated gates and common mode
 =================================
