@@ -5,8 +5,11 @@ LATIF design review findings
 1. Findings
 ===========
 
-The plan was reviewed before design work, and again later from the
-specification and the plan alone. The table lists each finding with its
+The plan was reviewed before design work, again from the specification and
+the plan alone, and once more after the first cut, from its netlists,
+waveforms and benches (DR12 to DR20). The changes to the input path and the
+comparator tail were reviewed from the specification and the new plan alone
+before they were built (DR21 to DR27). The table lists each finding with its
 severity, the fix and the test or run that covers it. A test that is not built
 yet is marked pending and stands in the pending list of the sign-off
 configuration.
@@ -186,6 +189,60 @@ configuration.
      - minor
      - See section 3.
      - sample bench.
+   * - DR21
+     - With the new tail (vt gate, clocked footer), the bottom pair still
+       sits +1.9 mV (slow) and +1.3 mV (tt) from its midpoint and the top
+       pair -1.8 mV (slow) and -1.3 mV (tt), against the 1.0 mV line for
+       common mode. The rest comes from the input pair, in triode near
+       1.03 V, and from the tail device at 0.566 V at slow, which has only
+       0.14 V across it.
+     - serious
+     - See section 3.
+     - pair bench, all 15 pairs at every corner.
+   * - DR22
+     - Of the planned range of C_H (1.0 to 1.5 pF) and gate capacitors (60
+       to 100 fF), only 1.0 pF with 60 fF settles a 0.5 V step to 0.5 mV
+       at the gate in 47 ns (0.32 mV, against 1.0 mV with 100 fF), and that
+       choice nearly doubles the pedestal.
+     - serious
+     - See section 3.
+     - sample bench, gate and pedestal rows.
+   * - DR23
+     - A latch grown by length (2/0.8 um) makes the ready signal blind at
+       fast: both outputs fall together to about 0.55 V and the NAND fires
+       on the common fall, 0.05 to 0.5 ps per mV.
+     - serious
+     - The latch grows by width at L of 0.4 um or less.
+     - pair bench at fast.
+   * - DR24
+     - A threshold that cannot be located voids its own figure, which could
+       let the worst of the rest pass.
+     - serious
+     - Holds only in part. A sigma row whose sample prints no figure is
+       reported as not measured and fails, and the pair bench stops before
+       it prints interp_error_mv when any threshold is not located. Each
+       interpolated bracket of the mismatch bench already spans the two
+       located main thresholds.
+     - mismatch and pair benches.
+   * - DR25
+     - CI over its 60-minute budget: mismatch at 34 conversions a seed, and
+       1 MS/s conversions that cost more points than 10 MS/s ones.
+     - serious
+     - Holds in part. The pair bench reaches 0.117 mV in 7 steps of a 15 mV
+       bracket, and the mismatch bench takes 30 conversions a seed.
+     - CPU seconds and conversions of every bench in the README.
+   * - DR26
+     - Equal NMOS and PMOS areas in the isolation switch do not cancel the
+       signal-dependent injection, and a 7.7 um PMOS adds 0.1 pF to the hold
+       node.
+     - minor
+     - See section 3.
+     - sample bench, pedestal row.
+   * - DR27
+     - The rejoin delay must exceed the slowest decision at every corner.
+     - minor
+     - See section 3.
+     - clock bench.
 
 2. Isolated gates and common mode
 =================================
