@@ -6,12 +6,13 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 include Makefile.encoder
+include Makefile.layout
 
 .PHONY: all build test signoff clean
 
 all: signoff
 
-build: encoder
+build: encoder layout
 
 test: build
 	$(PYTHON) -m pytest -q tests

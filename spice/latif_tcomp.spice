@@ -25,8 +25,5 @@ XNo  tc  q   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XPob tcb qb  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNob tcb qb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* Wire loads
-Xw1 q   vss cparasitic c=0.5f
-Xw2 qb  vss cparasitic c=0.5f
-Xw3 tc  vss cparasitic c=2f
+* Wire loads come from the extracted layout (build/layout/latif_tcomp.gds).
 .ends latif_tcomp
