@@ -17,9 +17,12 @@ build: encoder layout
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them fails.
 signoff: build
 	cat signoff/pending
-	signoff run signoff/latif.toml
+	status=0; for config in signoff/latif_tcomp.toml signoff/latif.toml; do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

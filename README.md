@@ -53,19 +53,21 @@ Two commands do all set-up and work from a clone:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the encoder (Icarus image for d_cosim, Yosys netlist, its SPICE) and runs `signoff run signoff/latif.toml` |
+| `make signoff` | builds the encoder (Icarus image for d_cosim, Yosys netlist, its SPICE) and the drawn cells (GDS from Magic under `build/layout/`), then runs `signoff run` on `signoff/latif_tcomp.toml` and `signoff/latif.toml` |
+| `make layout-pictures` | redraws the committed pictures of the drawn cells in `doc/figures/` |
 | `make test` | builds the encoder and runs the pytest suite |
 
-`signoff` is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make signoff` prints first. `.ci/run` installs the Python packages (numpy, pytest), checks for the tools that the machine image provides (ngspice 45, Icarus Verilog, Yosys, signoff) and calls both commands.
+`signoff` is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make signoff` prints first. `.ci/run` installs the Python packages (numpy, pytest), checks for the tools that the machine image provides (ngspice 45, Icarus Verilog, Yosys, Magic, KLayout, signoff) and calls both commands.
 
 ## 3. Contents
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: latif_sample, latif_ladder, latif_strongarm, latif_tcomp, latif_slice, latif_clock, and the levels above, latif_array and latif_core |
+| `layout/` | Magic Tcl scripts that draw cells from the PDK's device generators, and the picture script |
 | `rtl/` | latif_encoder (SystemVerilog), its d_cosim wrapper, and the script that writes the synthesised netlist as SPICE |
-| `benches/` | ngspice decks (convert, jump, power, sample, clock) and Python command benches (pair, mismatch, resolve) |
+| `benches/` | ngspice decks (convert, jump, power, sample, clock, tcomp) and Python command benches (pair, mismatch, resolve) |
 | `latif/` | the Python package: ngspice session stepped by stop, alter and resume, threshold bisection, sine-fit SNDR, transistor rigs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (latif.toml, and latif_tcomp.toml for the drawn time comparator), the locked limits and the pending list |
 | `tests/` | pytest suite, with its inputs in `tests/cases/` |
 | `doc/` | datasheet notes, design review findings (`doc/design_review.rst`) and design failures (`doc/notes/`) |
