@@ -2,15 +2,13 @@
 # latif_tcomp.tcl   Layout of the NAND SR time comparator
 # ============================================================================
 
-# The two NANDs are mirrored about x = 0. NMOS row centred on y = 0, PMOS row
-# on y = 3.25, gates joined by poly across the channel between the rows. The
-# M2 tracks in the channel carry rlo and rhi (y = 1.10), qb (1.61) and q (2.12).
-# q and qb rise to their tracks on M3, so that both nets have equal lengths.
+# The two halves are mirrored about x = 0, with the NMOS row on y = 0, the
+# PMOS row on y = yp and the gates joined by poly across the channel between
+# them. Magic may print "Box tool must be present" while the generators run.
 
 set out [lindex $argv end]
 units microns
 drc off
-
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
