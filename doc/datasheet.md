@@ -34,7 +34,7 @@ The order of events in one period is given below. The code of a sample is regist
 
 ## 4. Characteristics
 
-The figures below come from ngspice on the schematic, with junction areas and estimated wire loads, through the benches of the sign-off configuration. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open. Each figure names its run.
+The figures below come from ngspice on the schematic, with junction areas and estimated wire loads, through the benches of the sign-off configuration. Only latif_tcomp is drawn so far, and its offset below is from its extracted layout. The real-number model is not built, so the rows that need it are open. Each figure names its run.
 
 The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a run is named, the figure is from `signoff run signoff/latif.toml` of 2026-12-22.
 
@@ -53,8 +53,11 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | S/H pedestal, worst of 0.55, 0.80 and 1.05 V | 10 MS/s | 0.83 | 0.85 | 0.88 | mV |
 | S/H error after a full-scale step down to 0.55 V | 10 MS/s | 1.16 | 6.6 | 0.47 | mV |
 | Least gap between ordered clock edges | both rates | 0.50 | 0.51 | 0.47 | ns |
+| Time comparator offset, ready skew at which tc changes (2) | extracted | 0.40 | 0.13 | 0.48 | ps |
 
 (1) From `signoff sim signoff/latif.toml mismatch --corner tt`, over the seeds that ran to the end. Seed 15 put main threshold 15 more than one LSB below its nominal value, so that run stopped.
+
+(2) From `signoff run signoff/latif_tcomp.toml -j 1` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset.
 
 Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, the encoder's routed slack, the extracted slice, and the 1 MS/s mismatch run.
 
@@ -67,7 +70,7 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 | latif_sample | 2 pF cap_cmim hold capacitor, 4 um NMOS bottom-plate switch with its dummy, CMOS top-plate switch (NMOS 40/0.4 um, PMOS 40/0.2 um) with fitted dummies on the hold side |
 | latif_ladder | main ladder of 32 rhigh units of 12.5 kOhm (166 um2), parallel ladder of 32 units of 1.25 kOhm (170 um2) tied to vrefn and joined at vrefp by a 160 um PMOS and at every tap by a CMOS switch, 37.5 fF on every tap |
 | latif_strongarm | input pair 10/0.5 um behind 1 um CMOS isolation switches, 150 fF cap_cmim on each gate, current-defined tail 4/0.5 um with its gate switched between vss and vt, symmetric ready NAND |
-| latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs |
+| latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs; drawn in 43.5 um2 with mirrored halves (doc/figures/latif_tcomp.png) |
 | latif_slice | two comparators and their time comparator |
 | latif_clock | starved-inverter delay taps and the phase logic |
 | latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, 2 pF vrefn decoupling |
