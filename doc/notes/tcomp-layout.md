@@ -8,4 +8,4 @@
 
 **Kit rules met on the way.** The kit's KLayout deck refused the first GDS for an nSD tap that reached the NWell edge (NW.e, 0.24 um), a substrate tap whose pSD came within 0.3 um of the NMOS gates (pSD.j), the generator's via1 and Metal2 on a 0.5 um wide stripe (M2.d, 0.144 um2), and a Metal2 pad 0.2 um from the input track (M2.b). LVS refused the schematic while it held cparasitic wire loads, which are ideal elements that cannot be drawn, so they were taken out of spice/latif_tcomp.spice and the extracted netlist now carries the wiring.
 
-**Remaining offset.** With both halves mirrored, the tcomp bench still gives 0.13 to 0.48 ps over the corners. It comes from the encoder input on tc, which tcb does not have: without that load the offset falls to 0.001 ps (schematic, tt).
+**Remaining offset.** With both halves mirrored, the tcomp bench still gives 0.13 to 0.48 ps over the corners. It comes from the encoder input on tc, which tcb does not have. Without that load the offset falls to 0.03 ps on the extracted layout and 0.001 ps on the schematic (tt, one ngspice run each).
