@@ -6,6 +6,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 include Makefile.encoder
+include Makefile.layout
 
 SWEEPS       := sweeps/latif_sweeps.toml
 SWEEP_LOGS   := build/sweeps
@@ -16,14 +17,17 @@ CROSS_BENCHES := sample clock resolve convert
 
 all: signoff
 
-build: encoder
+build: encoder layout
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them fails.
 signoff: build
 	cat signoff/pending
-	signoff run signoff/latif.toml
+	status=0; for config in signoff/latif_tcomp.toml signoff/latif.toml; do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
