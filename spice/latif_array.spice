@@ -54,6 +54,24 @@ Xw13 rdy13 vss cparasitic c=3f
 Xw14 rdy14 vss cparasitic c=3f
 Xw15 rdy15 vss cparasitic c=3f
 
+* Time comparator outputs to the encoder
+* The drawn latif_tcomp holds no wire beyond its own cell.
+Xwtc0 tc0 vss cparasitic c=2f
+Xwtc1 tc1 vss cparasitic c=2f
+Xwtc2 tc2 vss cparasitic c=2f
+Xwtc3 tc3 vss cparasitic c=2f
+Xwtc4 tc4 vss cparasitic c=2f
+Xwtc5 tc5 vss cparasitic c=2f
+Xwtc6 tc6 vss cparasitic c=2f
+Xwtc7 tc7 vss cparasitic c=2f
+Xwtc8 tc8 vss cparasitic c=2f
+Xwtc9 tc9 vss cparasitic c=2f
+Xwtc10 tc10 vss cparasitic c=2f
+Xwtc11 tc11 vss cparasitic c=2f
+Xwtc12 tc12 vss cparasitic c=2f
+Xwtc13 tc13 vss cparasitic c=2f
+Xwtc14 tc14 vss cparasitic c=2f
+
 * Reference decoupling
 * The 16 tail gates load vrefn at every compare edge; 2 pF keeps that step
 * under 10 mV.
