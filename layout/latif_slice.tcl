@@ -255,7 +255,10 @@ proc half_rows {row list x0} {
 
 # Input pair on the axis, common centroid, with a dummy finger at each end.
 # Fingers come in pairs around a shared drain, in the order a b b a for
-# four fingers a side.
+# four fingers a side. Each pair has its own gate bar and a contact on its
+# outer finger, so that every gate contact of gp and gm sits between a tail
+# and an own drain stripe. Each dummy has its gate and both diffusions on
+# tail, so it is off and LVS drops it as shorted.
 proc input_pair {} {
     lassign [sized pair] w l ng
     if {$ng % 4} { error "the input pair needs a multiple of 4 fingers a side" }
@@ -263,21 +266,16 @@ proc input_pair {} {
     set order [concat [lrepeat $quarter a] [lrepeat [expr {2 * $quarter}] b] [lrepeat $quarter a]]
     set nf [expr {2 * $ng + 2}]
     set nets {tail tail}
-    set fingers(a) {}
-    set fingers(b) {}
+    set gates [list {tail 0 0} [list tail [expr {$nf - 1}] [expr {$nf - 1}]]]
     set finger 1
     foreach side $order {
+        set second [expr {$finger + 1}]
+        set contact [expr {2 * $finger < $nf ? $finger : $second}]
         lappend nets [expr {$side eq "a" ? "xp" : "xm"}] tail
-        lappend fingers($side) $finger [expr {$finger + 1}]
+        lappend gates [list [expr {$side eq "a" ? "gp" : "gm"}] [list $finger $second] $contact]
         incr finger 2
     }
     lappend nets tail
-    set middle [expr {[llength $fingers(b)] / 2}]
-    set gates [list \
-        [list gp $fingers(a) [list [lindex $fingers(a) 0] [lindex $fingers(a) end]]] \
-        [list gm $fingers(b) [lrange $fingers(b) [expr {$middle - 1}] $middle]] \
-        [list vss 0 0] \
-        [list vss [expr {$nf - 1}] [expr {$nf - 1}]]]
     mos n 0 $w $l $nf $nets $gates
     return [lindex [extent $l $nf {}] 1]
 }
@@ -307,48 +305,29 @@ set half_width [expr {max($nmos_edge, $pmos_edge, $cap_via + 0.5) + 1.2}]
 set left_rail [expr {0.3 - $half_width}]
 set left_cap  [expr {0.9 - $half_width}]
 
-# Net spans, with the ports and shared nets carried to the edge that faces
-# the time comparator (+half_width) and the supplies to both edges
+# Tracks run the full width in a fixed order, so that every stub crosses
+# the same tracks as its mirror image. The gates, the drains of the pair
+# and the latch outputs sit in pairs between ground shields, because an
+# isolated gate takes any unequal coupling as offset.
+set order {vss gp gm vss_1 xp xm vss_2 outn outp vss_3 tail foot ckc vt
+           con conb inp inm th thb rna rnb rdy vdd}
 foreach terminal $terminals {
-    lassign $terminal net x
-    if {![info exists span($net)]} { set span($net) [list $x $x] }
-    lassign $span($net) lo hi
-    set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    set net [lindex $terminal 0]
+    if {$net ni $order} { error "no track for $net" }
 }
-foreach net {ckc con conb vt rdy vdd vss} {
-    lset span($net) 1 $half_width
+set slot 0
+foreach net $order {
+    set track($net) $slot
+    set span($net) [list [expr {-$half_width}] $half_width]
+    incr slot
 }
-foreach net {vdd vss} {
-    lset span($net) 0 [expr {-$half_width}]
-}
-lset span(gp) 0 [expr {min([lindex $span(gp) 0], -$cap_via)}]
-lset span(gm) 1 [expr {max([lindex $span(gm) 1], $cap_via)}]
+set shields {vss vss_1 vss_2 vss_3}
 
-# Tracks, packed left to right
-set slots {}
-foreach net [lsort -command {apply {{a b} {
-        global span
-        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}}}} [array names span]] {
-    lassign $span($net) lo hi
-    set placed 0
-    for {set s 0} {$s < [llength $slots]} {incr s} {
-        if {[lindex $slots $s] + 0.6 <= $lo} {
-            lset slots $s $hi
-            set track($net) $s
-            set placed 1
-            break
-        }
-    }
-    if {!$placed} {
-        set track($net) [llength $slots]
-        lappend slots $hi
-    }
-}
 proc track_y {net} {
     global track nmos_top track_pitch
     expr {$nmos_top + 0.95 + $track($net) * $track_pitch}
 }
-set pmos_bottom [expr {$nmos_top + 0.95 + ([llength $slots] - 1) * $track_pitch + 1.4}]
+set pmos_bottom [expr {$nmos_top + 0.95 + ($slot - 1) * $track_pitch + 1.4}]
 
 # ----------------------------------------------------------------------------
 # Comparator drawing
@@ -369,10 +348,13 @@ foreach net [array names span] {
     hline metal3 [track_y $net] [expr {$lo - 0.15}] [expr {$hi + 0.15}]
 }
 
-# NMOS terminals up on Metal2, PMOS terminals down on Metal4
+# NMOS terminals up on Metal2, PMOS terminals down on Metal4. A stub of a
+# mirrored net runs on to its partner's track, so that both stubs of a pair
+# pass the same neighbours over the same length.
 foreach terminal $terminals {
     lassign $terminal net x row kind
     set y [track_y $net]
+    set partner [track_y [mirror_net $net]]
     if {$row eq "n"} {
         if {$kind eq "gate"} {
             set yt [expr {$nmos_top + 0.35}]
@@ -380,7 +362,7 @@ foreach terminal $terminals {
             set yt [expr {$nmos_top - 0.22}]
         }
         square via1 $x $yt 0.1
-        vline metal2 $x [expr {$yt - 0.15}] [expr {$y + 0.15}]
+        vline metal2 $x [expr {$yt - 0.15}] [expr {max($y, $partner) + 0.15}]
         square via2 $x $y 0.1
     } else {
         if {$kind eq "gate"} {
@@ -390,7 +372,7 @@ foreach terminal $terminals {
             set yt [expr {$pmos_bottom + 0.22}]
             stack $x $yt 1 4 1
         }
-        vline metal4 $x [expr {$yt + 0.15}] [expr {$y - 0.15}]
+        vline metal4 $x [expr {$yt + 0.15}] [expr {min($y, $partner) - 0.15}]
         square via3 $x $y 0.1
     }
 }
@@ -400,8 +382,10 @@ rect metal1 -$half_width 0 $half_width 0.5
 rect psd [expr {0.2 - $half_width}] 0.1 [expr {$half_width - 0.2}] 0.4
 rect psc [expr {0.4 - $half_width}] 0.17 [expr {$half_width - 0.4}] 0.33
 square via1 $left_rail 0.25 0.1
-vline metal2 $left_rail 0.1 [expr {[track_y vss] + 0.15}]
-square via2 $left_rail [track_y vss] 0.1
+vline metal2 $left_rail 0.1 [expr {[track_y [lindex $shields end]] + 0.15}]
+foreach net $shields {
+    square via2 $left_rail [track_y $net] 0.1
+}
 
 # Well, well tap and supply rail; the nSD keeps 0.24 um inside the well
 set pmos_width 0

@@ -11,8 +11,5 @@ Xb holdb tapb ckc con conb vt thb rdyb vdd vss latif_strongarm
 * Time comparator
 Xt rdya rdyb tc vdd vss latif_tcomp
 
-* Ready wires
-* Equal by construction; the seam wires in the array carry the same load.
-Xwa rdya vss cparasitic c=3f
-Xwb rdyb vss cparasitic c=3f
+* Wire loads come from the extracted layout (build/layout/latif_slice.gds).
 .ends latif_slice
