@@ -25,7 +25,7 @@ test: build
 # Every configuration runs, and the target fails if any of them fails.
 signoff: build
 	cat signoff/pending
-	status=0; for config in signoff/latif_tcomp.toml signoff/latif.toml; do \
+	status=0; for config in signoff/latif_tcomp.toml signoff/latif_slice.toml signoff/latif.toml; do \
 		signoff run $$config || status=1; \
 	done; exit $$status
 

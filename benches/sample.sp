@@ -65,6 +65,43 @@ Xcmp13 hold tap13 ckc con conb vrefn th13 rdy13 vdd 0 latif_strongarm
 Xcmp14 hold tap14 ckc con conb vrefn th14 rdy14 vdd 0 latif_strongarm
 Xcmp15 hold tap15 ckc con conb vrefn th15 rdy15 vdd 0 latif_strongarm
 
+* Comparator output wires
+* latif_strongarm is drawn only inside the slice and its schematic has no
+* wire loads, so th and rdy get the extracted slice wiring here (17 and 25 fF).
+* The latch outputs inside keep none, which moves only the decision time.
+Xwth0  th0   0 cparasitic c=17f
+Xwth1  th1   0 cparasitic c=17f
+Xwth2  th2   0 cparasitic c=17f
+Xwth3  th3   0 cparasitic c=17f
+Xwth4  th4   0 cparasitic c=17f
+Xwth5  th5   0 cparasitic c=17f
+Xwth6  th6   0 cparasitic c=17f
+Xwth7  th7   0 cparasitic c=17f
+Xwth8  th8   0 cparasitic c=17f
+Xwth9  th9   0 cparasitic c=17f
+Xwth10 th10  0 cparasitic c=17f
+Xwth11 th11  0 cparasitic c=17f
+Xwth12 th12  0 cparasitic c=17f
+Xwth13 th13  0 cparasitic c=17f
+Xwth14 th14  0 cparasitic c=17f
+Xwth15 th15  0 cparasitic c=17f
+Xwrdy0  rdy0  0 cparasitic c=25f
+Xwrdy1  rdy1  0 cparasitic c=25f
+Xwrdy2  rdy2  0 cparasitic c=25f
+Xwrdy3  rdy3  0 cparasitic c=25f
+Xwrdy4  rdy4  0 cparasitic c=25f
+Xwrdy5  rdy5  0 cparasitic c=25f
+Xwrdy6  rdy6  0 cparasitic c=25f
+Xwrdy7  rdy7  0 cparasitic c=25f
+Xwrdy8  rdy8  0 cparasitic c=25f
+Xwrdy9  rdy9  0 cparasitic c=25f
+Xwrdy10 rdy10 0 cparasitic c=25f
+Xwrdy11 rdy11 0 cparasitic c=25f
+Xwrdy12 rdy12 0 cparasitic c=25f
+Xwrdy13 rdy13 0 cparasitic c=25f
+Xwrdy14 rdy14 0 cparasitic c=25f
+Xwrdy15 rdy15 0 cparasitic c=25f
+
 * Tap sources
 Vt0  vt0  0 {vrefn + 1*lsb}
 Vt1  vt1  0 {vrefn + 3*lsb}
