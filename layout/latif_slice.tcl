@@ -8,7 +8,7 @@
 
 set size(isolation_n) {2    0.5  1}
 set size(isolation_p) {2    0.13 1}
-set size(pair)        {10   0.5  4}
+set size(pair)        {16   0.5  8}
 set size(tail)        {8    1    2}
 set size(footer)      {4    0.13 2}
 set size(latch_n)     {4    0.4  2}

@@ -21,11 +21,11 @@ XCgp gp vss cap_cmim w=6.3u l=6.3u
 XCgm gm vss cap_cmim w=6.3u l=6.3u
 
 * Input pair
-* WL = 5 um2 for about 1.7 mV of Vth sigma a device; L = 0.5 um lowers Vth
+* WL = 8 um2 for about 1.4 mV of Vth sigma a device; L = 0.5 um lowers Vth
 * by 0.14 V at the bottom reference, cold. A larger pair loads the isolated
 * gates, which then follow the tail node further.
-XM1 xp gp tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-XM2 xm gm tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
+XM1 xp gp tail vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+XM2 xm gm tail vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 
 * Current-defined tail
 * The gate stays on vt, so the integration current is set from the first
