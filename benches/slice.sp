@@ -6,7 +6,6 @@ LATIF slice: interpolated threshold of latif_slice from its tap midpoint
 .include spice/latif_slice.spice
 .include spice/latif_strongarm.spice
 .include spice/latif_tcomp.spice
-.include spice/latif_clock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fper     = 100n
@@ -20,12 +19,33 @@ Vddb vddb 0 {vdd}
 Vvt  vtd  0 {vrefn}
 Rvt  vtd  vt 20
 
-* Clock through a kit buffer, two periods at 10 MHz, CLK starts high
-Vclk clkd 0 pwl(0 {vdd}
-+ {0.5*fper} {vdd} {0.5*fper+1n} 0 {1.0*fper} 0 {1.0*fper+1n} {vdd}
-+ {1.5*fper} {vdd} {1.5*fper+1n} 0)
-Xbclk clk clkd vddb 0 sg13g2_buf_2
-Xclk  clk ph1e ph1 ph1b con conb ckc ckreg vdd 0 latif_clock
+* Clocks from kit cells
+* ckc, con and conb follow the edges of latif_clock at the typical corner:
+* con and conb switch 2.3 ns and ckc rises 2.9 ns after CLK falls, ckc falls
+* 1.4 ns and con and conb switch 3.3 ns after CLK rises. Two periods at
+* 10 MHz, CLK falling at tfall and rising at tfall + fper/2.
+.param tfall = {0.5*fper}
+.param toff  = {tfall+2.3n}
+.param tck   = {tfall+2.9n}
+.param treset = {tfall+0.5*fper+1.4n}
+.param ton   = {tfall+0.5*fper+3.3n}
+Vckc  ckcd  0 pwl(0 0 {tck-0.5n} 0 {tck+0.5n} {vdd} {treset-0.5n} {vdd} {treset+0.5n} 0
++ {tck+fper-0.5n} 0 {tck+fper+0.5n} {vdd})
+Vcon  cond  0 pwl(0 {vdd} {toff-0.5n} {vdd} {toff+0.5n} 0 {ton-0.5n} 0 {ton+0.5n} {vdd}
++ {toff+fper-0.5n} {vdd} {toff+fper+0.5n} 0)
+Vconb conbd 0 pwl(0 0 {toff-0.5n} 0 {toff+0.5n} {vdd} {ton-0.5n} {vdd} {ton+0.5n} 0
++ {toff+fper-0.5n} 0 {toff+fper+0.5n} {vdd})
+Xbckc  ckc  ckcd  vddb 0 sg13g2_buf_2
+Xbcon  con  cond  vddb 0 sg13g2_buf_2
+Xbconb conb conbd vddb 0 sg13g2_buf_2
+
+* Clock loads of the other 14 comparators of the array
+* Gate estimates a comparator: 28 fF on con (two 2/0.5 um NMOS), 9 fF on
+* conb (two 2/0.13 um PMOS) and 18 fF on ckc (footer and reset), each net
+* with 60 fF of wire as in latif_clock.
+Cckc  ckc  0 310f
+Ccon  con  0 450f
+Cconb conb 0 190f
 
 * Taps of slice position 0 to 7 through the ladder's tap impedance
 Vta  tad  0 {vrefn + (4*position + 1)*lsb}
