@@ -305,23 +305,35 @@ set half_width [expr {max($nmos_edge, $pmos_edge, $cap_via + 0.5) + 1.2}]
 set left_rail [expr {0.3 - $half_width}]
 set left_cap  [expr {0.9 - $half_width}]
 
-# Tracks run the full width in a fixed order, so that every stub crosses
-# the same tracks as its mirror image. The gates, the drains of the pair
-# and the latch outputs sit in pairs between ground shields, because an
-# isolated gate takes any unequal coupling as offset.
-set order {vss gp gm vss_1 xp xm vss_2 outn outp vss_3 tail foot ckc vt
-           con conb inp inm th thb rna rnb rdy vdd}
+# Tracks run in a fixed order, so that every stub crosses the same tracks
+# as its mirror image. A net that stays in one half shares its slot with
+# its mirror net in the other half; every other track runs the full width.
+# The gates, the drains of the pair, the latch outputs and the inputs sit
+# between ground shields, because an isolated gate takes any unequal
+# coupling as offset, and a clock edge beside an input at the instant the
+# gates are isolated would be sampled with it.
+set order {vss {gp} {gm} vss_1 {xp} {xm} vss_2 {outn} {outp} vss_3 {inp inm}
+           vss_4 tail foot ckc vt con conb {th thb} {rna rnb} rdy vdd}
+set shields {vss vss_1 vss_2 vss_3 vss_4}
 foreach terminal $terminals {
-    set net [lindex $terminal 0]
-    if {$net ni $order} { error "no track for $net" }
+    lassign $terminal net x
+    if {$net ni [concat {*}$order]} { error "no track for $net" }
+    if {![info exists reach($net)]} { set reach($net) $x }
+    set reach($net) [expr {max($reach($net), $x)}]
 }
 set slot 0
-foreach net $order {
-    set track($net) $slot
-    set span($net) [list [expr {-$half_width}] $half_width]
+foreach entry $order {
+    lassign $entry left right
+    set track($left) $slot
+    set span($left) [list [expr {-$half_width}] $half_width]
+    if {$right ne ""} {
+        if {$reach($left) > -0.6} { error "$left reaches the axis" }
+        set track($right) $slot
+        set span($left) [list [expr {-$half_width}] $reach($left)]
+        set span($right) [list [expr {-$reach($left)}] $half_width]
+    }
     incr slot
 }
-set shields {vss vss_1 vss_2 vss_3}
 
 proc track_y {net} {
     global track nmos_top track_pitch

@@ -53,7 +53,7 @@ Two commands do all set-up and work from a clone:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the encoder (Icarus image for d_cosim, Yosys netlist, its SPICE) and the drawn cells (GDS from Magic under `build/layout/`), then runs `signoff run` on `signoff/latif_tcomp.toml` and `signoff/latif.toml` |
+| `make signoff` | builds the encoder (Icarus image for d_cosim, Yosys netlist, its SPICE) and the drawn cells (GDS from Magic under `build/layout/`), then runs `signoff run` on `signoff/latif_tcomp.toml`, `signoff/latif_slice.toml` and `signoff/latif.toml` |
 | `make layout-pictures` | redraws the committed pictures of the drawn cells in `doc/figures/` |
 | `make test` | builds the encoder and runs the pytest suite |
 
@@ -66,8 +66,8 @@ Two commands do all set-up and work from a clone:
 | `spice/` | one hand-written subcircuit a block: latif_sample, latif_ladder, latif_strongarm, latif_tcomp, latif_slice, latif_clock, and the levels above, latif_array and latif_core |
 | `layout/` | Magic Tcl scripts that draw cells from the PDK's device generators, and the picture script |
 | `rtl/` | latif_encoder (SystemVerilog), its d_cosim wrapper, and the script that writes the synthesised netlist as SPICE |
-| `benches/` | ngspice decks (convert, jump, power, sample, clock, tcomp) and Python command benches (pair, mismatch, resolve) |
+| `benches/` | ngspice decks (convert, jump, power, sample, clock, tcomp, slice) and Python command benches (pair, mismatch, resolve) |
 | `latif/` | the Python package: ngspice session stepped by stop, alter and resume, threshold bisection, sine-fit SNDR, transistor rigs |
-| `signoff/` | the sign-off configurations (latif.toml, and latif_tcomp.toml for the drawn time comparator), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (latif.toml, and latif_tcomp.toml and latif_slice.toml for the drawn time comparator and slice), the locked limits and the pending list |
 | `tests/` | pytest suite, with its inputs in `tests/cases/` |
 | `doc/` | datasheet notes, design review findings (`doc/design_review.rst`) and design failures (`doc/notes/`) |
