@@ -63,40 +63,40 @@ Xcmp15 hold tap15 ckc con conb vrefn th15 rdy15 vdd 0 latif_strongarm
 
 * Comparator output wires
 * latif_strongarm is drawn only inside the slice and its schematic has no
-* wire loads, so th and rdy get the extracted slice wiring here (17 and 25 fF).
+* wire loads, so th and rdy get the extracted slice wiring here (8 and 23 fF).
 * The latch outputs inside keep none, which moves only the decision time.
-Xwth0  th0   0 cparasitic c=17f
-Xwth1  th1   0 cparasitic c=17f
-Xwth2  th2   0 cparasitic c=17f
-Xwth3  th3   0 cparasitic c=17f
-Xwth4  th4   0 cparasitic c=17f
-Xwth5  th5   0 cparasitic c=17f
-Xwth6  th6   0 cparasitic c=17f
-Xwth7  th7   0 cparasitic c=17f
-Xwth8  th8   0 cparasitic c=17f
-Xwth9  th9   0 cparasitic c=17f
-Xwth10 th10  0 cparasitic c=17f
-Xwth11 th11  0 cparasitic c=17f
-Xwth12 th12  0 cparasitic c=17f
-Xwth13 th13  0 cparasitic c=17f
-Xwth14 th14  0 cparasitic c=17f
-Xwth15 th15  0 cparasitic c=17f
-Xwrdy0  rdy0  0 cparasitic c=25f
-Xwrdy1  rdy1  0 cparasitic c=25f
-Xwrdy2  rdy2  0 cparasitic c=25f
-Xwrdy3  rdy3  0 cparasitic c=25f
-Xwrdy4  rdy4  0 cparasitic c=25f
-Xwrdy5  rdy5  0 cparasitic c=25f
-Xwrdy6  rdy6  0 cparasitic c=25f
-Xwrdy7  rdy7  0 cparasitic c=25f
-Xwrdy8  rdy8  0 cparasitic c=25f
-Xwrdy9  rdy9  0 cparasitic c=25f
-Xwrdy10 rdy10 0 cparasitic c=25f
-Xwrdy11 rdy11 0 cparasitic c=25f
-Xwrdy12 rdy12 0 cparasitic c=25f
-Xwrdy13 rdy13 0 cparasitic c=25f
-Xwrdy14 rdy14 0 cparasitic c=25f
-Xwrdy15 rdy15 0 cparasitic c=25f
+Xwth0  th0   0 cparasitic c=8f
+Xwth1  th1   0 cparasitic c=8f
+Xwth2  th2   0 cparasitic c=8f
+Xwth3  th3   0 cparasitic c=8f
+Xwth4  th4   0 cparasitic c=8f
+Xwth5  th5   0 cparasitic c=8f
+Xwth6  th6   0 cparasitic c=8f
+Xwth7  th7   0 cparasitic c=8f
+Xwth8  th8   0 cparasitic c=8f
+Xwth9  th9   0 cparasitic c=8f
+Xwth10 th10  0 cparasitic c=8f
+Xwth11 th11  0 cparasitic c=8f
+Xwth12 th12  0 cparasitic c=8f
+Xwth13 th13  0 cparasitic c=8f
+Xwth14 th14  0 cparasitic c=8f
+Xwth15 th15  0 cparasitic c=8f
+Xwrdy0  rdy0  0 cparasitic c=23f
+Xwrdy1  rdy1  0 cparasitic c=23f
+Xwrdy2  rdy2  0 cparasitic c=23f
+Xwrdy3  rdy3  0 cparasitic c=23f
+Xwrdy4  rdy4  0 cparasitic c=23f
+Xwrdy5  rdy5  0 cparasitic c=23f
+Xwrdy6  rdy6  0 cparasitic c=23f
+Xwrdy7  rdy7  0 cparasitic c=23f
+Xwrdy8  rdy8  0 cparasitic c=23f
+Xwrdy9  rdy9  0 cparasitic c=23f
+Xwrdy10 rdy10 0 cparasitic c=23f
+Xwrdy11 rdy11 0 cparasitic c=23f
+Xwrdy12 rdy12 0 cparasitic c=23f
+Xwrdy13 rdy13 0 cparasitic c=23f
+Xwrdy14 rdy14 0 cparasitic c=23f
+Xwrdy15 rdy15 0 cparasitic c=23f
 
 * Tap sources behind a ladder-like 10 kOhm
 Vt0  vt0  0 {vrefn + 1*lsb}
