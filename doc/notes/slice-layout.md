@@ -29,3 +29,15 @@ The first slice bench took its clocks from latif_clock, listed with an empty lay
 ## 4. Kit rules
 
 The kit's KLayout deck refused a Metal2 line between the time comparator's supply rail and the vdd track that was drawn from the via towards the track while the track lay below the rail (M2.a, M2.c1, M2.d), a Metal4 line that stopped short of the via3 on the supply rail (M4.c1, M4.d), and a Metal2 piece that started at the centre of its via2 (V2.c1).
+
+## 5. Interpolation on the slice bench
+
+The slice_interpolation row still misses its 3 mV, on the schematic as well as on the extracted slice, so the comparator sizes set the miss, not the layout. The table gives the interpolated threshold of the bottom (0) and top (7) slice positions from the midpoint of their taps, in mV, for the input pair 16/0.5 um with 60 fF gate capacitors. The extracted figures are from `signoff run signoff/latif_slice.toml -j 1`, the schematic ones from `signoff sim signoff/latif_slice.toml slice --schematic`, both in fast mode.
+
+| Corner | Position 0, extracted | Position 7, extracted | Position 0, schematic | Position 7, schematic | Position 0, planted fault | Position 7, planted fault |
+|---|---|---|---|---|---|---|
+| tt | +4.16 | -2.28 | +2.59 | -4.72 | -0.09 | -3.22 |
+| slow | +4.59 | -0.47 | +4.78 | +1.03 | +3.22 | -2.66 |
+| fast | +0.72 | -0.22 | -4.59 | +1.34 | -1.91 | -2.16 |
+
+The planted fault (tests/faults/rdyb_along_b.patch) loads rdyb with a Metal2 wire along comparator b and moves the thresholds by -0.9 to -4.3 mV. It cannot be judged until the row holds without it.
