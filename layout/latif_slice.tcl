@@ -8,6 +8,8 @@
 
 set size(isolation_n) {2    0.5  1}
 set size(isolation_p) {2    0.13 1}
+set size(dummy_n)     {1    0.5  1}
+set size(dummy_p)     {1    0.13 1}
 set size(pair)        {16   0.5  8}
 set size(tail)        {8    1    2}
 set size(footer)      {4    0.13 2}
@@ -210,8 +212,11 @@ proc mirror_net {net} {
 
 # Left half of each row from the outer edge in: size, gate, source, drain,
 # and "half" for a device split into two mirrored halves. The right half is
-# its mirror image with outn and outp, xp and xm, gp and gm exchanged.
+# its mirror image with outn and outp, xp and xm, gp and gm exchanged. The
+# hold-side dummies have no mirror image, and their places on the right
+# stay empty.
 set nmos_left {
+    {dummy_n     conb inp inp  left}
     {isolation_n con  inp gp   whole}
     {nand_n      outp vss rna  whole}
     {nand_n      outn rna rdy  whole}
@@ -221,6 +226,7 @@ set nmos_left {
     {latch_n     outp xp  outn whole}
 }
 set pmos_left {
+    {dummy_p     con  inp inp  left}
     {isolation_p conb inp gp   whole}
     {nand_p      outn vdd rdy  whole}
     {inverter_p  outn vdd th   whole}
@@ -246,7 +252,9 @@ proc half_rows {row list x0} {
         set mirrored [lreverse [lmap net $nets {mirror_net $net}]]
         lassign [extent $l $nf left] left right
         set xr [expr {$x - $left}]
-        mos $row $xr $w $l $nf $mirrored [list [list [mirror_net $gate] $fingers left]]
+        if {$share ne "left"} {
+            mos $row $xr $w $l $nf $mirrored [list [list [mirror_net $gate] $fingers left]]
+        }
         mos $row [expr {-$xr}] $w $l $nf $nets [list [list $gate $fingers right]]
         set x [expr {$xr + $right}]
     }
