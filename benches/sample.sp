@@ -67,40 +67,40 @@ Xcmp15 hold tap15 ckc con conb vrefn th15 rdy15 vdd 0 latif_strongarm
 
 * Comparator output wires
 * latif_strongarm is drawn only inside the slice and its schematic has no
-* wire loads, so th and rdy get the extracted slice wiring here (8 and 23 fF).
+* wire loads, so th and rdy get the extracted slice wiring here (9 and 24 fF).
 * The latch outputs inside keep none, which moves only the decision time.
-Xwth0  th0   0 cparasitic c=8f
-Xwth1  th1   0 cparasitic c=8f
-Xwth2  th2   0 cparasitic c=8f
-Xwth3  th3   0 cparasitic c=8f
-Xwth4  th4   0 cparasitic c=8f
-Xwth5  th5   0 cparasitic c=8f
-Xwth6  th6   0 cparasitic c=8f
-Xwth7  th7   0 cparasitic c=8f
-Xwth8  th8   0 cparasitic c=8f
-Xwth9  th9   0 cparasitic c=8f
-Xwth10 th10  0 cparasitic c=8f
-Xwth11 th11  0 cparasitic c=8f
-Xwth12 th12  0 cparasitic c=8f
-Xwth13 th13  0 cparasitic c=8f
-Xwth14 th14  0 cparasitic c=8f
-Xwth15 th15  0 cparasitic c=8f
-Xwrdy0  rdy0  0 cparasitic c=23f
-Xwrdy1  rdy1  0 cparasitic c=23f
-Xwrdy2  rdy2  0 cparasitic c=23f
-Xwrdy3  rdy3  0 cparasitic c=23f
-Xwrdy4  rdy4  0 cparasitic c=23f
-Xwrdy5  rdy5  0 cparasitic c=23f
-Xwrdy6  rdy6  0 cparasitic c=23f
-Xwrdy7  rdy7  0 cparasitic c=23f
-Xwrdy8  rdy8  0 cparasitic c=23f
-Xwrdy9  rdy9  0 cparasitic c=23f
-Xwrdy10 rdy10 0 cparasitic c=23f
-Xwrdy11 rdy11 0 cparasitic c=23f
-Xwrdy12 rdy12 0 cparasitic c=23f
-Xwrdy13 rdy13 0 cparasitic c=23f
-Xwrdy14 rdy14 0 cparasitic c=23f
-Xwrdy15 rdy15 0 cparasitic c=23f
+Xwth0  th0   0 cparasitic c=9f
+Xwth1  th1   0 cparasitic c=9f
+Xwth2  th2   0 cparasitic c=9f
+Xwth3  th3   0 cparasitic c=9f
+Xwth4  th4   0 cparasitic c=9f
+Xwth5  th5   0 cparasitic c=9f
+Xwth6  th6   0 cparasitic c=9f
+Xwth7  th7   0 cparasitic c=9f
+Xwth8  th8   0 cparasitic c=9f
+Xwth9  th9   0 cparasitic c=9f
+Xwth10 th10  0 cparasitic c=9f
+Xwth11 th11  0 cparasitic c=9f
+Xwth12 th12  0 cparasitic c=9f
+Xwth13 th13  0 cparasitic c=9f
+Xwth14 th14  0 cparasitic c=9f
+Xwth15 th15  0 cparasitic c=9f
+Xwrdy0  rdy0  0 cparasitic c=24f
+Xwrdy1  rdy1  0 cparasitic c=24f
+Xwrdy2  rdy2  0 cparasitic c=24f
+Xwrdy3  rdy3  0 cparasitic c=24f
+Xwrdy4  rdy4  0 cparasitic c=24f
+Xwrdy5  rdy5  0 cparasitic c=24f
+Xwrdy6  rdy6  0 cparasitic c=24f
+Xwrdy7  rdy7  0 cparasitic c=24f
+Xwrdy8  rdy8  0 cparasitic c=24f
+Xwrdy9  rdy9  0 cparasitic c=24f
+Xwrdy10 rdy10 0 cparasitic c=24f
+Xwrdy11 rdy11 0 cparasitic c=24f
+Xwrdy12 rdy12 0 cparasitic c=24f
+Xwrdy13 rdy13 0 cparasitic c=24f
+Xwrdy14 rdy14 0 cparasitic c=24f
+Xwrdy15 rdy15 0 cparasitic c=24f
 
 * Tap sources
 Vt0  vt0  0 {vrefn + 1*lsb}

@@ -71,7 +71,7 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 | latif_ladder | main ladder of 32 rhigh units of 12.5 kOhm (166 um2), parallel ladder of 32 units of 1.25 kOhm (170 um2) tied to vrefn and joined at vrefp by a 160 um PMOS and at every tap by a CMOS switch, 37.5 fF on every tap |
 | latif_strongarm | input pair 10/0.5 um behind 1 um CMOS isolation switches, 150 fF cap_cmim on each gate, current-defined tail 4/0.5 um with its gate switched between vss and vt, symmetric ready NAND |
 | latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs; drawn in 43.5 um2 with mirrored halves (doc/figures/latif_tcomp.png) |
-| latif_slice | two comparators and their time comparator; drawn in 3229 um2 with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
+| latif_slice | two comparators and their time comparator; drawn in 3483 um2 with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
 | latif_clock | starved-inverter delay taps and the phase logic |
 | latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, 2 pF vrefn decoupling |
 | latif_encoder | SystemVerilog, synthesised to 88 sg13g2_stdcell cells |

@@ -20,7 +20,7 @@ The slice is drawn by layout/latif_slice.tcl with comparator a left of the time 
 
 ## 3. LVS and signoff
 
-The comparator's schematic came with cparasitic wire loads, which LVS refuses as ideal elements, so they were taken out of spice/latif_strongarm.spice. The benches that simulate latif_strongarm alone (sample and clock) load th and rdy with the extracted slice wiring instead (8 and 23 fF), and the latch outputs inside keep none, which moves only the decision time that neither bench reads. The slice's schematic needs latif_strongarm, so signoff/latif_slice.toml lists it with an empty layout.
+The comparator's schematic came with cparasitic wire loads, which LVS refuses as ideal elements, so they were taken out of spice/latif_strongarm.spice. The benches that simulate latif_strongarm alone (sample and clock) load th and rdy with the extracted slice wiring instead (9 and 24 fF), and the latch outputs inside keep none, which moves only the decision time that neither bench reads. The slice's schematic needs latif_strongarm, so signoff/latif_slice.toml lists it with an empty layout.
 
 A dummy finger with its gate on vss and its diffusions on tail counted as an extra device. With the gate on tail too it is off and LVS drops it as shorted.
 
@@ -32,12 +32,12 @@ The kit's KLayout deck refused a Metal2 line between the time comparator's suppl
 
 ## 5. Interpolation on the slice bench
 
-The slice_interpolation row still misses its 3 mV, on the schematic as well as on the extracted slice, so the comparator sizes set the miss, not the layout. The table gives the interpolated threshold of the bottom (0) and top (7) slice positions from the midpoint of their taps, in mV, for the input pair 16/0.5 um with 60 fF gate capacitors. The extracted figures are from `signoff run signoff/latif_slice.toml -j 1`, the schematic ones from `signoff sim signoff/latif_slice.toml slice --schematic`, both in fast mode.
+The slice_interpolation row still misses its 3 mV at the slow corner at slice position 0, where the schematic misses by as much, so the comparator sizes set the miss, not the layout. The table gives the interpolated threshold of the bottom (0) and top (7) slice positions from the midpoint of their taps, in mV, for the input pair 16/0.5 um with 60 fF gate capacitors and the half-size dummies on the hold side. The extracted and fault figures are from `signoff run signoff/latif_slice.toml -j 1`, the schematic ones (with no wire loads) from `signoff sim signoff/latif_slice.toml slice --schematic`, both in fast mode.
 
 | Corner | Position 0, extracted | Position 7, extracted | Position 0, schematic | Position 7, schematic | Position 0, planted fault | Position 7, planted fault |
 |---|---|---|---|---|---|---|
-| tt | +4.16 | -2.28 | +2.59 | -4.72 | -0.09 | -3.22 |
-| slow | +4.59 | -0.47 | +4.78 | +1.03 | +3.22 | -2.66 |
-| fast | +0.72 | -0.22 | -4.59 | +1.34 | -1.91 | -2.16 |
+| tt | +1.78 | +0.16 | +2.41 | beyond 8 | -1.53 | -1.72 |
+| slow | +4.47 | -0.59 | +4.78 | +2.09 | +3.16 | -3.22 |
+| fast | -2.16 | -1.22 | -1.91 | -6.22 | -3.72 | -3.66 |
 
-The planted fault (tests/faults/rdyb_along_b.patch) loads rdyb with a Metal2 wire along comparator b and moves the thresholds by -0.9 to -4.3 mV. It cannot be judged until the row holds without it.
+The planted fault (tests/faults/rdyb_along_b.patch) loads rdyb with a Metal2 wire along comparator b and moves the thresholds by -1.3 to -3.3 mV, which the row sees at the slow and fast corners. It cannot be judged until the row holds without it.
