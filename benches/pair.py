@@ -7,10 +7,15 @@
 The thresholds are bisected on latif_array, with the inputs of each pair of
 comparators joined and every pair on its own source, the even pairs in one
 pass and the odd pairs in the next. Each is held to the midpoint of its two
-tap voltages, read when con falls in the conversions of its own pass. A few
-conversions of latif_core then give the sample-and-hold's transfer (hold
-against VIN when con falls) at each located threshold, which refers the
-thresholds to VIN.
+tap voltages, read when con falls in the conversions of its own pass.
+
+One conversion of latif_core at each located threshold then refers it to
+VIN. The comparators decide on their gates, so the transfer is read there:
+the difference gp - gm of the pair's two comparators once the isolation
+switches have opened, on the core against the same on the array at the same
+input. It holds the sample-and-hold's pedestal and the part of the
+isolation switches' charge that differs between a floating hold node and a
+driven input, which the split inputs of the array cannot show.
 """
 
 import sys
@@ -32,11 +37,19 @@ def passes(corner):
     return pair[0::2], pair[1::2]
 
 
+def differential(rig):
+    """gp - gm of every main comparator before it compares, last conversion."""
+    nodes = [rig.gates(j) for j in range(16)]
+    values = rig.before_compare([node for pair in nodes for node in pair])
+    return numpy.array([values[plus] - values[minus] for plus, minus in nodes])
+
+
 def main():
     started = time.process_time()
     corner = corner_from_environment()
     located = {}
     tap_sums = {}
+    split = {}
     count = 0
 
     # Interpolated thresholds on the array
@@ -46,36 +59,46 @@ def main():
             # Comparators 0 and 15 sit out the odd pass, one LSB above their taps.
             idle = {f"vs{j}": corner.threshold(2 * j + 1) + corner.lsb for j in range(16)}
             readings = []
+            inputs = []
 
-            def convert(inputs):
+            def convert(levels):
                 applied = dict(idle)
-                for name, volts in inputs.items():
+                for name, volts in levels.items():
                     j = int(name[1:])
                     applied[f"vs{j}"] = applied[f"vs{j + 1}"] = volts
                 decisions = rig.convert(applied)
                 values = rig.at_isolation(rig.taps)
                 readings.append([values[tap] for tap in rig.taps])
+                inputs.append(differential(rig))
                 return decisions
 
             located.update(locate(convert, group, STEPS, high=corner.vdd))
             mean = numpy.mean(readings, axis=0)
+
+            # The two confirming conversions straddle each threshold.
+            straddle = numpy.mean(inputs[-2:], axis=0)
             for target in group:
                 j = int(target.name[len("interp"):])
                 tap_sums[j] = (mean[j], mean[j + 1])
+                split[j] = straddle[j:j + 2]
         count += rig.count
 
-    # Sample-and-hold transfer at each located threshold, in rising order
+    # Transfer at each located threshold, in rising order
     hold = numpy.zeros(15)
+    shift = numpy.zeros(15)
     with CoreRig(corner, corner.folder / "pair_core.log", 16, start=located["interp0"]) as rig:
         rig.convert({"vsrc": located["interp0"]})
         for j in range(15):
             rig.convert({"vsrc": located[f"interp{j}"]})
             hold[j] = rig.at_isolation(["xdut.hold"])["xdut.hold"]
+            shift[j] = numpy.mean(differential(rig)[j:j + 2] - split[j])
         count += rig.count
 
+    # The core's gates read shift more than the array's at the same input,
+    # so the core decides that much lower in VIN.
     interp = numpy.array([located[f"interp{j}"] for j in range(15)])
     pedestal = hold - interp
-    vin = interp - pedestal
+    vin = interp - shift
     middle = numpy.array([(tap_sums[j][0] + tap_sums[j][1]) / 2 for j in range(15)])
     taps = {}
     for j in range(15):
@@ -89,6 +112,7 @@ def main():
         print(f"interp_{j:02d}_mv = {(vin[j] - middle[j]) * 1e3:.4f}")
         print(f"interp_hold_{j:02d}_mv = {(interp[j] - middle[j]) * 1e3:.4f}")
         print(f"pedestal_{j:02d}_mv = {pedestal[j] * 1e3:.4f}")
+        print(f"gate_shift_{j:02d}_mv = {shift[j] * 1e3:.4f}")
     print(f"interp_error_mv = {abs(worst(vin - middle)) * 1e3:.4f}")
     print(f"interp_hold_error_mv = {abs(worst(interp - middle)) * 1e3:.4f}")
     print(f"conversions = {count}")

@@ -89,6 +89,26 @@ def _stdcells():
     return pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+def comparator_node(corner, j, node):
+    """Path of a node of main comparator j inside latif_array.
+
+    An extracted latif_slice is flat, so its comparators' nodes carry the
+    instance name joined by an underscore (xa_gp) instead of a level of
+    hierarchy (xa.gp).
+    """
+    side = "xa" if j % 2 == 0 else "xb"
+    flat = f"{side}_{node}" in _slice_nets(corner.netlist)
+    return f"xs{j // 2}.{side}_{node}" if flat else f"xs{j // 2}.{side}.{node}"
+
+
+def _slice_nets(netlist):
+    text = pathlib.Path(netlist).read_text().lower()
+    start = text.find(".subckt latif_slice ")
+    if start < 0:
+        raise ValueError(f"{netlist} holds no latif_slice")
+    return set(text[start:text.index(".ends", start)].split())
+
+
 # --- Rigs --------------------------------------------------------------------
 
 class _Rig:
@@ -150,6 +170,22 @@ class _Rig:
         fall = self.falling_edge(self.con, start, start + self.corner.period / 4)
         return self.session.values(nodes, fall)
 
+    def before_compare(self, nodes):
+        """Values of saved nodes halfway from the fall of con to the rise of ckc.
+
+        The isolation switches have opened and injected by then, and the
+        tails have not yet moved, so each gate holds what its comparator
+        will compare.
+        """
+        start = self.sample_time()
+        fall = self.falling_edge(self.con, start, start + self.corner.period / 4)
+        rise = crossing(*self.trace(self.ckc, fall, start + self.corner.period / 4), self.corner.vdd / 2, rising=True)
+        return self.session.values(nodes, (fall + rise) / 2)
+
+    def gates(self, j):
+        """Saved names of the gates (gp, gm) of main comparator j."""
+        return [f"{self.array}{comparator_node(self.corner, j, side)}" for side in ("gp", "gm")]
+
     def close(self):
         self.session.close()
 
@@ -164,6 +200,8 @@ class CoreRig(_Rig):
     """latif_core with the bench's source impedance, references and clock."""
 
     con = "xdut.con"
+    ckc = "xdut.ckc"
+    array = "xdut.xarray."
     taps = [f"xdut.xarray.tap{j}" for j in range(16)]
 
     def __init__(self, corner, log, conversions, start=None):
@@ -178,7 +216,8 @@ class CoreRig(_Rig):
             "Vfst fastd 0 {fast*vdd}",
             f"Vsrc vsrc 0 dc {start}",
             ".save " + " ".join(f"v({name})" for name in MAIN + INTERP),
-            ".save v(clk) v(ckreg) v(xdut.con) v(xdut.hold) v(vin) " + " ".join(f"v({tap})" for tap in self.taps),
+            ".save v(clk) v(ckreg) v(xdut.con) v(xdut.ckc) v(xdut.hold) v(vin) " + " ".join(f"v({tap})" for tap in self.taps),
+            ".save " + " ".join(f"v({self.array}{comparator_node(corner, j, side)})" for j in range(16) for side in ("gp", "gm")),
         ]
         super().__init__(corner, lines, ["vsrc"], log, conversions)
 
@@ -191,6 +230,8 @@ class ArrayRig(_Rig):
     """
 
     con = "con"
+    ckc = "ckc"
+    array = "xarray."
     taps = [f"xarray.tap{j}" for j in range(16)]
 
     def __init__(self, corner, log, conversions):
@@ -207,5 +248,6 @@ class ArrayRig(_Rig):
                       f"Rs{j} s{j} in{j} 1k",
                       f"Cs{j} in{j} 0 200f"]
         lines.append(".save " + " ".join(f"v({name})" for name in MAIN + INTERP))
-        lines.append(".save v(con) " + " ".join(f"v({tap})" for tap in self.taps))
+        lines.append(".save v(con) v(ckc) " + " ".join(f"v({tap})" for tap in self.taps))
+        lines.append(".save " + " ".join(f"v({self.array}{comparator_node(corner, j, side)})" for j in range(16) for side in ("gp", "gm")))
         super().__init__(corner, lines, [f"vs{j}" for j in range(16)], log, conversions)
