@@ -1,139 +1,126 @@
-LATIF sample: hold pedestal and full-scale step of latif_sample
+LATIF sample: comparator gates after full-scale steps, pedestal and kickback
 * ============================================================================
-* sample.sp   Sample-and-hold pedestal and settling
+* sample.sp   Gate settling, pedestal and kickback on latif_core
 * ============================================================================
 
-.include spice/latif_sample.spice
-.include spice/latif_clock.spice
-.include spice/latif_strongarm.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vrefp=1.05 vrefn=0.55 fast=1
+.include benches/core_rig.inc
 
-.param per  = {fast > 0.5 ? 100n : 1u}
-.param lsb  = {(vrefp - vrefn) / 32}
+* Input sequence
+* Samples 0 to 2 hold 0.55 V, 3 to 5 hold 1.05 V, 6 holds 0.55 V and 7 and 8
+* hold 0.80 V. Each step comes 5 ns after a sampling edge, once the gates are
+* isolated and the top plate is open at every corner.
 .param tlag = 5n
-
-* Supplies and references
-Vdd  vdd  0 {vdd}
-Vddb vddb 0 {vdd}
-Vrn  vrn  0 {vrefn}
-Rrn  vrn  vrefn 20
-
-* Clock through a kit buffer
-* CLK starts high and falls at n*per + per/2, the sampling edge of sample n.
-Vclk clkd 0 pwl(0 {vdd}
-+ {0.5*per} {vdd} {0.5*per+1n} 0 {1.0*per} 0 {1.0*per+1n} {vdd}
-+ {1.5*per} {vdd} {1.5*per+1n} 0 {2.0*per} 0 {2.0*per+1n} {vdd}
-+ {2.5*per} {vdd} {2.5*per+1n} 0 {3.0*per} 0 {3.0*per+1n} {vdd}
-+ {3.5*per} {vdd} {3.5*per+1n} 0 {4.0*per} 0 {4.0*per+1n} {vdd}
-+ {4.5*per} {vdd} {4.5*per+1n} 0 {5.0*per} 0 {5.0*per+1n} {vdd}
-+ {5.5*per} {vdd} {5.5*per+1n} 0 {6.0*per} 0 {6.0*per+1n} {vdd}
-+ {6.5*per} {vdd} {6.5*per+1n} 0 {7.0*per} 0 {7.0*per+1n} {vdd}
-+ {7.5*per} {vdd} {7.5*per+1n} 0)
-Xbclk clk clkd vddb 0 sg13g2_buf_2
-
-* Input through the source impedance, 2 pF at the pin
-* Samples 0 and 1 hold 0.55 V, 2 and 3 hold 0.80 V, 4 and 5 hold 1.05 V, and
-* sample 6 follows the full-scale step down. Each step comes tlag after a
-* sampling edge, once con has isolated the comparators at every corner.
 Vsrc vsrc 0 pwl(0 0.55
-+ {1.5*per+tlag} 0.55 {1.5*per+tlag+1n} 0.80
-+ {3.5*per+tlag} 0.80 {3.5*per+tlag+1n} 1.05
-+ {5.5*per+tlag} 1.05 {5.5*per+tlag+1n} 0.55)
-Rin  vsrc vin 1k
-Cpin vin  0   2p
++ {2.5*per+tlag} 0.55 {2.5*per+tlag+1n} 1.05
++ {5.5*per+tlag} 1.05 {5.5*per+tlag+1n} 0.55
++ {6.5*per+tlag} 0.55 {6.5*per+tlag+1n} 0.80)
 
-* Device under test and its clock
-Xclock clk ph1e ph1 ph1b con conb ckc ckreg vdd 0 latif_clock
-Xdut   vin hold ph1e ph1 ph1b vdd 0 latif_sample
+.save v(vin) v(vsrc) v(xdut.hold) v(xdut.con) v(xdut.ckc) v(xdut.xclock.d3)
++ v(xdut.xarray.xs0.xa.gp) v(xdut.xarray.xs0.xa.gm)
++ v(xdut.xarray.xs7.xb.gp) v(xdut.xarray.xs7.xb.gm)
++ v(xdut.xarray.tap0) v(xdut.xarray.tap15)
+.tran {per/200} {8*per+per/2+10n}
 
-* Comparator inputs on the hold node
-* Each inm sits on its tap voltage behind a ladder-like 10 kOhm and tap capacitor.
-Xcmp0  hold tap0  ckc con conb vrefn th0  rdy0  vdd 0 latif_strongarm
-Xcmp1  hold tap1  ckc con conb vrefn th1  rdy1  vdd 0 latif_strongarm
-Xcmp2  hold tap2  ckc con conb vrefn th2  rdy2  vdd 0 latif_strongarm
-Xcmp3  hold tap3  ckc con conb vrefn th3  rdy3  vdd 0 latif_strongarm
-Xcmp4  hold tap4  ckc con conb vrefn th4  rdy4  vdd 0 latif_strongarm
-Xcmp5  hold tap5  ckc con conb vrefn th5  rdy5  vdd 0 latif_strongarm
-Xcmp6  hold tap6  ckc con conb vrefn th6  rdy6  vdd 0 latif_strongarm
-Xcmp7  hold tap7  ckc con conb vrefn th7  rdy7  vdd 0 latif_strongarm
-Xcmp8  hold tap8  ckc con conb vrefn th8  rdy8  vdd 0 latif_strongarm
-Xcmp9  hold tap9  ckc con conb vrefn th9  rdy9  vdd 0 latif_strongarm
-Xcmp10 hold tap10 ckc con conb vrefn th10 rdy10 vdd 0 latif_strongarm
-Xcmp11 hold tap11 ckc con conb vrefn th11 rdy11 vdd 0 latif_strongarm
-Xcmp12 hold tap12 ckc con conb vrefn th12 rdy12 vdd 0 latif_strongarm
-Xcmp13 hold tap13 ckc con conb vrefn th13 rdy13 vdd 0 latif_strongarm
-Xcmp14 hold tap14 ckc con conb vrefn th14 rdy14 vdd 0 latif_strongarm
-Xcmp15 hold tap15 ckc con conb vrefn th15 rdy15 vdd 0 latif_strongarm
+* ============================================================================
+* Gates when con falls
+* ============================================================================
+* Each gate is read as d3 falls, just before con falls and the isolation
+* switches inject, for samples 1, 2 (0.55 V), 3, 4, 5 (1.05 V), 6 (0.55 V)
+* and 8 (0.80 V).
+.meas tran gp00_1 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=2
+.meas tran gp00_2 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=3
+.meas tran gp00_3 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=4
+.meas tran gp00_4 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=5
+.meas tran gp00_5 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=6
+.meas tran gp00_6 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=7
+.meas tran gp00_8 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=9
+.meas tran gm00_1 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=2
+.meas tran gm00_2 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=3
+.meas tran gm00_3 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=4
+.meas tran gm00_4 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=5
+.meas tran gm00_5 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=6
+.meas tran gm00_6 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=7
+.meas tran gp15_1 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=2
+.meas tran gp15_2 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=3
+.meas tran gp15_3 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=4
+.meas tran gp15_4 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=5
+.meas tran gp15_5 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=6
+.meas tran gp15_6 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=7
+.meas tran gm15_1 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=2
+.meas tran gm15_2 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=3
+.meas tran gm15_3 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=4
+.meas tran gm15_4 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=5
+.meas tran gm15_5 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=6
+.meas tran gm15_6 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=7
+.meas tran hold_2 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=3
+.meas tran hold_5 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=6
+.meas tran hold_8 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=9
 
-* Tap sources
-Vt0  vt0  0 {vrefn + 1*lsb}
-Vt1  vt1  0 {vrefn + 3*lsb}
-Vt2  vt2  0 {vrefn + 5*lsb}
-Vt3  vt3  0 {vrefn + 7*lsb}
-Vt4  vt4  0 {vrefn + 9*lsb}
-Vt5  vt5  0 {vrefn + 11*lsb}
-Vt6  vt6  0 {vrefn + 13*lsb}
-Vt7  vt7  0 {vrefn + 15*lsb}
-Vt8  vt8  0 {vrefn + 17*lsb}
-Vt9  vt9  0 {vrefn + 19*lsb}
-Vt10 vt10 0 {vrefn + 21*lsb}
-Vt11 vt11 0 {vrefn + 23*lsb}
-Vt12 vt12 0 {vrefn + 25*lsb}
-Vt13 vt13 0 {vrefn + 27*lsb}
-Vt14 vt14 0 {vrefn + 29*lsb}
-Vt15 vt15 0 {vrefn + 31*lsb}
-Rt0  vt0  tap0  10k
-Rt1  vt1  tap1  10k
-Rt2  vt2  tap2  10k
-Rt3  vt3  tap3  10k
-Rt4  vt4  tap4  10k
-Rt5  vt5  tap5  10k
-Rt6  vt6  tap6  10k
-Rt7  vt7  tap7  10k
-Rt8  vt8  tap8  10k
-Rt9  vt9  tap9  10k
-Rt10 vt10 tap10 10k
-Rt11 vt11 tap11 10k
-Rt12 vt12 tap12 10k
-Rt13 vt13 tap13 10k
-Rt14 vt14 tap14 10k
-Rt15 vt15 tap15 10k
-Ct0  tap0  0 0.15p
-Ct1  tap1  0 0.15p
-Ct2  tap2  0 0.15p
-Ct3  tap3  0 0.15p
-Ct4  tap4  0 0.15p
-Ct5  tap5  0 0.15p
-Ct6  tap6  0 0.15p
-Ct7  tap7  0 0.15p
-Ct8  tap8  0 0.15p
-Ct9  tap9  0 0.15p
-Ct10 tap10 0 0.15p
-Ct11 tap11 0 0.15p
-Ct12 tap12 0 0.15p
-Ct13 tap13 0 0.15p
-Ct14 tap14 0 0.15p
-Ct15 tap15 0 0.15p
+* Step errors against the settled samples 2 and 5
+.meas tran down_gp00_mv param='(gp00_6 - gp00_2)*1000'
+.meas tran down_gm00_mv param='(gm00_6 - gm00_2)*1000'
+.meas tran down_gp15_mv param='(gp15_6 - gp15_2)*1000'
+.meas tran down_gm15_mv param='(gm15_6 - gm15_2)*1000'
+.meas tran up_gp00_mv   param='(gp00_3 - gp00_5)*1000'
+.meas tran up_gm00_mv   param='(gm00_3 - gm00_5)*1000'
+.meas tran up_gp15_mv   param='(gp15_3 - gp15_5)*1000'
+.meas tran up_gm15_mv   param='(gm15_3 - gm15_5)*1000'
+.meas tran gate_error_mv param='max(max(max(abs(down_gp00_mv), abs(down_gm00_mv)), max(abs(down_gp15_mv), abs(down_gm15_mv))), max(max(abs(up_gp00_mv), abs(up_gm00_mv)), max(abs(up_gp15_mv), abs(up_gm15_mv))))'
 
-* Core wires outside the blocks
-Xwhold hold  0 cparasitic c=80f
-Xwck   ckc   0 cparasitic c=60f
-Xwcon  con   0 cparasitic c=60f
-Xwconb conb  0 cparasitic c=60f
+* Settling of the references themselves, sample to sample
+.meas tran repeat_mv param='1000*max(max(max(abs(gp00_2 - gp00_1), abs(gm00_2 - gm00_1)), max(abs(gp15_2 - gp15_1), abs(gm15_2 - gm15_1))), max(max(abs(gp00_5 - gp00_4), abs(gm00_5 - gm00_4)), max(abs(gp15_5 - gp15_4), abs(gm15_5 - gm15_4))))'
 
-.save v(hold) v(con)
-.tran {per/200} {6*per+per/2+10n}
-
-* Held values when con falls
-.meas tran hold_055 find v(hold) when v(con)={vdd/2} fall=2
-.meas tran hold_080 find v(hold) when v(con)={vdd/2} fall=4
-.meas tran hold_105 find v(hold) when v(con)={vdd/2} fall=6
-.meas tran hold_stp find v(hold) when v(con)={vdd/2} fall=7
-
-* Figures
-.meas tran pedestal_055_mv param='(hold_055 - 0.55)*1000'
-.meas tran pedestal_080_mv param='(hold_080 - 0.80)*1000'
-.meas tran pedestal_105_mv param='(hold_105 - 1.05)*1000'
+* ============================================================================
+* Pedestal at the gate
+* ============================================================================
+.meas tran pedestal_055_mv param='(gp00_2 - 0.55)*1000'
+.meas tran pedestal_080_mv param='(gp00_8 - 0.80)*1000'
+.meas tran pedestal_105_mv param='(gp00_5 - 1.05)*1000'
 .meas tran pedestal_mv     param='max(abs(pedestal_055_mv), max(abs(pedestal_080_mv), abs(pedestal_105_mv)))'
-.meas tran step_error_mv   param='abs(hold_stp - hold_055)*1000'
+
+* ============================================================================
+* Isolation switch injection
+* ============================================================================
+* Change of each gate from the fall of d3 to the compare edge, at
+* the sample that lies nearest its comparator's threshold.
+.meas tran ic_gp00 find v(xdut.xarray.xs0.xa.gp) when v(xdut.ckc)={vdd/2} rise=3
+.meas tran ic_gm00 find v(xdut.xarray.xs0.xa.gm) when v(xdut.ckc)={vdd/2} rise=3
+.meas tran ic_gp15 find v(xdut.xarray.xs7.xb.gp) when v(xdut.ckc)={vdd/2} rise=6
+.meas tran ic_gm15 find v(xdut.xarray.xs7.xb.gm) when v(xdut.ckc)={vdd/2} rise=6
+.meas tran inject_gp00_mv param='(ic_gp00 - gp00_2)*1000'
+.meas tran inject_gm00_mv param='(ic_gm00 - gm00_2)*1000'
+.meas tran inject_gp15_mv param='(ic_gp15 - gp15_5)*1000'
+.meas tran inject_gm15_mv param='(ic_gm15 - gm15_5)*1000'
+.meas tran inject_diff_00_mv param='inject_gp00_mv - inject_gm00_mv'
+.meas tran inject_diff_15_mv param='inject_gp15_mv - inject_gm15_mv'
+
+* ============================================================================
+* Kickback
+* ============================================================================
+* The gates rejoin while the top plate is open, so the hold node alone takes
+* their charge. chold is the linear capacitance on it (C_H and the hold wire).
+.param chold = 1.08p
+.meas tran hold_1 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=2
+.meas tran hold_4 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=5
+.meas tran hr_1 find v(xdut.hold) at={2*per-1n}
+.meas tran hr_4 find v(xdut.hold) at={5*per-1n}
+.meas tran kick_hold_055_mv param='(hr_1 - hold_1)*1000'
+.meas tran kick_hold_105_mv param='(hr_4 - hold_4)*1000'
+.meas tran kick_charge_055_fc param='(hr_1 - hold_1)*chold*1e15'
+.meas tran kick_charge_105_fc param='(hr_4 - hold_4)*chold*1e15'
+.meas tran tr_1 find v(xdut.xarray.tap0)  at={2*per-1n}
+.meas tran tr_4 find v(xdut.xarray.tap15) at={5*per-1n}
+.meas tran tc_1 find v(xdut.xarray.tap0)  when v(xdut.xclock.d3)={vdd/2} fall=2
+.meas tran tc_4 find v(xdut.xarray.tap15) when v(xdut.xclock.d3)={vdd/2} fall=5
+.meas tran kick_tap00_mv param='(tr_1 - tc_1)*1000'
+.meas tran kick_tap15_mv param='(tr_4 - tc_4)*1000'
+
+* Disturbance at the pin behind 1 kOhm and 2 pF once the top plate closes
+.meas tran pin_max_1 max v(vin) from={2*per} to={2.5*per}
+.meas tran pin_min_1 min v(vin) from={2*per} to={2.5*per}
+.meas tran pin_max_4 max v(vin) from={5*per} to={5.5*per}
+.meas tran pin_min_4 min v(vin) from={5*per} to={5.5*per}
+.meas tran pin_kick_055_mv param='1000*max(pin_max_1 - 0.55, 0.55 - pin_min_1)'
+.meas tran pin_kick_105_mv param='1000*max(pin_max_4 - 1.05, 1.05 - pin_min_4)'
 .end

@@ -24,7 +24,7 @@ Xt2ap   s2 d1 vdd vdd                sg13_lv_pmos w=0.15u l=0.45u as=0.051p ad=0
 Xt2an   s2 d1 vss vss                sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xt2bp   d2 s2 vdd vdd                sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xt2bn   d2 s2 vss vss                sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xt3ap   s3 d2 vdd vdd                sg13_lv_pmos w=0.15u l=0.45u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xt3ap   s3 d2 vdd vdd                sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xt3an   s3 d2 vss vss                sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xt3bp   d3 s3 vdd vdd                sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xt3bn   d3 s3 vss vss                sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -50,24 +50,38 @@ Xck1n   ckcb ckn vss vss             sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 Xck2p   ckc ckcb vdd vdd             sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xck2n   ckc ckcb vss vss             sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* con = d3, conb = NOT d3
-Xcn1p   cnb d3 vdd vdd               sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xcn1n   cnb d3 vss vss               sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Rejoin delay
+* rejoin rises a fixed delay after d4 falls (ckc rise) and falls soon after d4
+* rises. The starved pull-down sets the delay from a long channel, so that it
+* tracks the decision time of the comparators over the corners.
+Xrj0p   d4b d4 vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xrj0n   d4b d4 vss vss               sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xrj1p   rs d4b vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xrj1n   rs d4b vss vss               sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCrj    rs vss cap_cmim w=6u l=6u
+Xrj2p   rejoin rs vdd vdd            sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xrj2n   rejoin rs vss vss            sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* con = d3 OR rejoin, conb = NOT con
+* con falls with d3 after the sampling edge and rises again with rejoin, once
+* the latches have decided, while the top plate is still open.
+Xcr1p   cro d3 vdd vdd               sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xcr2p   cnb rejoin cro vdd           sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+Xcr1n   cnb d3 vss vss               sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcr2n   cnb rejoin vss vss           sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 32 isolation switch gates and 60 fF of wire on each of con and conb
 Xcn2p   con cnb vdd vdd              sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xcn2n   con cnb vss vss              sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xcb1p   cbx d3 vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xcb1n   cbx d3 vss vss               sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xcb2p   cby cbx vdd vdd              sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xcb2n   cby cbx vss vss              sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcb2p   cby cnb vdd vdd              sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xcb2n   cby cnb vss vss              sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xcb3p   conb cby vdd vdd             sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xcb3n   conb cby vss vss             sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* ph1 = AND(d1, d4), ph1b = NAND(d1, d4)
+* ph1 = AND(d1, d2), ph1b = NAND(d1, d2)
 Xnap1   phn d1 vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xnap2   phn d4 vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xnap2   phn d2 vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xnan1   phn d1 na1 vss               sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xnan2   na1 d4 vss vss               sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xnan2   na1 d2 vss vss               sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * Top-plate switch gates, estimated at 0.16 pF (ph1) and 0.1 pF (ph1b)
 Xp1p    ph1 phn vdd vdd              sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xp1n    ph1 phn vss vss              sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -5,19 +5,18 @@
 .subckt latif_strongarm inp inm ckc con conb vt th rdy vdd vss
 
 * Isolation switches
-* 1 um devices settle the gate and its hold capacitor within the track phase
-* at the slow corner, where both devices are near threshold at 0.57 V.
-XMiSN inp con  gp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMiSP inp conb gp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMiRN inm con  gm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMiRP inm conb gm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* L = 0.5 um drops the NMOS threshold to about 0.39 V at the slow corner, so
+* the switch still conducts at the bottom of the span, where the PMOS is off.
+XMiSN inp con  gp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMiSP inp conb gp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMiRN inm con  gm vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMiRP inm conb gm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Gate hold capacitors
 * An isolated gate follows the falling tail node through Cgs, which starves
-* the pair and makes its speed follow the input common mode. 150 fF holds
-* each gate to within a fifth of that swing.
-XCgp gp vss cap_cmim w=10u l=10u
-XCgm gm vss cap_cmim w=10u l=10u
+* the pair and makes its speed follow the input common mode.
+XCgp gp vss cap_cmim w=8.2u l=8.2u
+XCgm gm vss cap_cmim w=8.2u l=8.2u
 
 * Input pair
 * WL = 5 um2 for about 1.7 mV of Vth sigma a device; L = 0.5 um lowers Vth
