@@ -116,8 +116,6 @@ Xwconb conb 0 cparasitic c=60f
 .meas tran t_clk_fall  when v(clk)={half}   fall=2
 .meas tran t_ckreg_r   when v(ckreg)={half} rise=2
 .meas tran t_ckc_f     when v(ckc)={half}   fall=2
-.meas tran t_con_r     when v(con)={half}   rise=2
-.meas tran t_conb_f    when v(conb)={half}  fall=2
 .meas tran t_ph1_r     when v(ph1)={half}   rise=2
 .meas tran t_ph1b_f    when v(ph1b)={half}  fall=2
 .meas tran t_ph1e_f    when v(ph1e)={half}  fall=2
@@ -127,19 +125,22 @@ Xwconb conb 0 cparasitic c=60f
 .meas tran t_con_f     when v(con)={half}   fall=2
 .meas tran t_conb_r    when v(conb)={half}  rise=2
 .meas tran t_ckc_r     when v(ckc)={half}   rise=2
+.meas tran t_con_r     when v(con)={half}   rise=2
+.meas tran t_conb_f    when v(conb)={half}  fall=2
 
 * Gaps in the order of the clock table
 * A complementary pair counts from its earlier edge when it must follow and
 * from its later edge when it must lead.
-.meas tran gap_ckreg_ckc_ns param='(t_ckc_f - t_ckreg_r)*1e9'
-.meas tran gap_ckc_con_ns   param='(min(t_con_r, t_conb_f) - t_ckc_f)*1e9'
-.meas tran gap_con_ph1_ns   param='(min(t_ph1_r, t_ph1b_f) - max(t_con_r, t_conb_f))*1e9'
-.meas tran gap_ph1e_ph1_ns  param='(min(t_ph1_f, t_ph1b_r) - t_ph1e_f)*1e9'
-.meas tran gap_ph1_ph1e_ns  param='(t_ph1e_r - max(t_ph1_f, t_ph1b_r))*1e9'
-.meas tran gap_ph1e_con_ns  param='(min(t_con_f, t_conb_r) - t_ph1e_r)*1e9'
-.meas tran gap_con_ckc_ns   param='(t_ckc_r - max(t_con_f, t_conb_r))*1e9'
-.meas tran min_gap_ns param='min(min(min(gap_ckreg_ckc_ns, gap_ckc_con_ns), min(gap_con_ph1_ns, gap_ph1e_ph1_ns)), min(min(gap_ph1_ph1e_ns, gap_ph1e_con_ns), gap_con_ckc_ns))'
-.meas tran clk_to_ckc_ns    param='(t_ckc_r - t_clk_fall)*1e9'
+.meas tran gap_ckreg_ckc_ns  param='(t_ckc_f - t_ckreg_r)*1e9'
+.meas tran gap_ckc_ph1_ns    param='(min(t_ph1_r, t_ph1b_f) - t_ckc_f)*1e9'
+.meas tran gap_ph1e_ph1_ns   param='(min(t_ph1_f, t_ph1b_r) - t_ph1e_f)*1e9'
+.meas tran gap_ph1_ph1e_ns   param='(t_ph1e_r - max(t_ph1_f, t_ph1b_r))*1e9'
+.meas tran gap_ph1e_con_ns   param='(min(t_con_f, t_conb_r) - t_ph1e_r)*1e9'
+.meas tran gap_con_ckc_ns    param='(t_ckc_r - max(t_con_f, t_conb_r))*1e9'
+.meas tran gap_ckc_rejoin_ns param='(min(t_con_r, t_conb_f) - t_ckc_r)*1e9'
+.meas tran min_gap_ns param='min(min(min(gap_ckreg_ckc_ns, gap_ckc_ph1_ns), min(gap_ph1e_ph1_ns, gap_ph1_ph1e_ns)), min(min(gap_ph1e_con_ns, gap_con_ckc_ns), gap_ckc_rejoin_ns))'
+.meas tran clk_to_ckc_ns     param='(t_ckc_r - t_clk_fall)*1e9'
+.meas tran rejoin_ns         param='(t_con_r - t_ckc_r)*1e9'
 
 * Supply power over one period at each rate
 .meas tran i_clock_fast avg i(Vddc) from={fper+10n}    to={2*fper+10n}

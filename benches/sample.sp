@@ -7,20 +7,23 @@ LATIF sample: comparator gates after full-scale steps, pedestal and kickback
 .include benches/core_rig.inc
 
 * Input sequence
-* Samples 0 to 2 hold 0.55 V, 3 to 5 hold 1.05 V, 6 holds 0.55 V and 7 and 8
-* hold 0.80 V. Each step comes 5 ns after a sampling edge, once the gates are
-* isolated and the top plate is open at every corner.
-.param tlag = 5n
+* Samples 0 to 2 hold 0.55 V, 3 to 5 hold 1.05 V, 6 holds 0.55 V, 7 and 8
+* hold 0.80 V, and 9 and 10 sit on the thresholds of comparators 0 and 15. Each step comes 3 ns after the CLK rise that starts its track
+* phase, once the top plate has closed at every corner, so that the pin cannot
+* settle ahead of the hold node.
+.param tlag = 3n
 Vsrc vsrc 0 pwl(0 0.55
-+ {2.5*per+tlag} 0.55 {2.5*per+tlag+1n} 1.05
-+ {5.5*per+tlag} 1.05 {5.5*per+tlag+1n} 0.55
-+ {6.5*per+tlag} 0.55 {6.5*per+tlag+1n} 0.80)
++ {3*per+tlag} 0.55 {3*per+tlag+1n} 1.05
++ {6*per+tlag} 1.05 {6*per+tlag+1n} 0.55
++ {7*per+tlag} 0.55 {7*per+tlag+1n} 0.80
++ {9*per+tlag} 0.80 {9*per+tlag+1n} {vrefn + lsb}
++ {10*per+tlag} {vrefn + lsb} {10*per+tlag+1n} {vrefp - lsb})
 
 .save v(vin) v(vsrc) v(xdut.hold) v(xdut.con) v(xdut.ckc) v(xdut.xclock.d3)
 + v(xdut.xarray.xs0.xa.gp) v(xdut.xarray.xs0.xa.gm)
 + v(xdut.xarray.xs7.xb.gp) v(xdut.xarray.xs7.xb.gm)
 + v(xdut.xarray.tap0) v(xdut.xarray.tap15)
-.tran {per/200} {8*per+per/2+10n}
+.tran {per/200} {10*per+per/2+10n}
 
 * ============================================================================
 * Gates when con falls
@@ -82,16 +85,21 @@ Vsrc vsrc 0 pwl(0 0.55
 * ============================================================================
 * Isolation switch injection
 * ============================================================================
-* Change of each gate from the fall of d3 to the compare edge, at
-* the sample that lies nearest its comparator's threshold.
-.meas tran ic_gp00 find v(xdut.xarray.xs0.xa.gp) when v(xdut.ckc)={vdd/2} rise=3
-.meas tran ic_gm00 find v(xdut.xarray.xs0.xa.gm) when v(xdut.ckc)={vdd/2} rise=3
-.meas tran ic_gp15 find v(xdut.xarray.xs7.xb.gp) when v(xdut.ckc)={vdd/2} rise=6
-.meas tran ic_gm15 find v(xdut.xarray.xs7.xb.gm) when v(xdut.ckc)={vdd/2} rise=6
-.meas tran inject_gp00_mv param='(ic_gp00 - gp00_2)*1000'
-.meas tran inject_gm00_mv param='(ic_gm00 - gm00_2)*1000'
-.meas tran inject_gp15_mv param='(ic_gp15 - gp15_5)*1000'
-.meas tran inject_gm15_mv param='(ic_gm15 - gm15_5)*1000'
+* Change of each gate from the fall of d3 to the compare edge, with the input
+* on its comparator's threshold (samples 9 and 10), where gp and gm lie
+* within a millivolt and only their difference moves the threshold.
+.meas tran is_gp00 find v(xdut.xarray.xs0.xa.gp) when v(xdut.xclock.d3)={vdd/2} fall=10
+.meas tran is_gm00 find v(xdut.xarray.xs0.xa.gm) when v(xdut.xclock.d3)={vdd/2} fall=10
+.meas tran is_gp15 find v(xdut.xarray.xs7.xb.gp) when v(xdut.xclock.d3)={vdd/2} fall=11
+.meas tran is_gm15 find v(xdut.xarray.xs7.xb.gm) when v(xdut.xclock.d3)={vdd/2} fall=11
+.meas tran ic_gp00 find v(xdut.xarray.xs0.xa.gp) when v(xdut.ckc)={vdd/2} rise=10
+.meas tran ic_gm00 find v(xdut.xarray.xs0.xa.gm) when v(xdut.ckc)={vdd/2} rise=10
+.meas tran ic_gp15 find v(xdut.xarray.xs7.xb.gp) when v(xdut.ckc)={vdd/2} rise=11
+.meas tran ic_gm15 find v(xdut.xarray.xs7.xb.gm) when v(xdut.ckc)={vdd/2} rise=11
+.meas tran inject_gp00_mv param='(ic_gp00 - is_gp00)*1000'
+.meas tran inject_gm00_mv param='(ic_gm00 - is_gm00)*1000'
+.meas tran inject_gp15_mv param='(ic_gp15 - is_gp15)*1000'
+.meas tran inject_gm15_mv param='(ic_gm15 - is_gm15)*1000'
 .meas tran inject_diff_00_mv param='inject_gp00_mv - inject_gm00_mv'
 .meas tran inject_diff_15_mv param='inject_gp15_mv - inject_gm15_mv'
 

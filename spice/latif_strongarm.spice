@@ -14,9 +14,11 @@ XMiRP inm conb gm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 
 * Gate hold capacitors
 * An isolated gate follows the falling tail node through Cgs, which starves
-* the pair and makes its speed follow the input common mode.
-XCgp gp vss cap_cmim w=8.2u l=8.2u
-XCgm gm vss cap_cmim w=8.2u l=8.2u
+* the pair and makes its speed follow the input common mode. 60 fF keeps the
+* hold node, its 16 gate loads and the 1 kOhm source within 0.5 mV of a
+* full-scale step after one track phase at the slow corner.
+XCgp gp vss cap_cmim w=6.3u l=6.3u
+XCgm gm vss cap_cmim w=6.3u l=6.3u
 
 * Input pair
 * WL = 5 um2 for about 1.7 mV of Vth sigma a device; L = 0.5 um lowers Vth
