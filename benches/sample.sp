@@ -22,7 +22,7 @@ Vsrc vsrc 0 pwl(0 0.55
 .save v(vin) v(vsrc) v(xdut.hold) v(xdut.con) v(xdut.ckc) v(xdut.xclock.d3)
 + v(xdut.xarray.xs0.xa.gp) v(xdut.xarray.xs0.xa.gm)
 + v(xdut.xarray.xs7.xb.gp) v(xdut.xarray.xs7.xb.gm)
-+ v(xdut.xarray.tap0) v(xdut.xarray.tap15)
++ v(xdut.xarray.tap0) v(xdut.xarray.tap15) v(xdut.xarray.rdy0) v(xdut.xarray.rdy15)
 .tran {per/200} {10*per+per/2+10n}
 
 * ============================================================================
@@ -103,12 +103,22 @@ Vsrc vsrc 0 pwl(0 0.55
 .meas tran inject_diff_00_mv param='inject_gp00_mv - inject_gm00_mv'
 .meas tran inject_diff_15_mv param='inject_gp15_mv - inject_gm15_mv'
 
+* Decision of comparators 0 and 15 on their thresholds against the rejoin
+.meas tran t_ck_9  when v(xdut.ckc)={vdd/2} rise=10
+.meas tran t_rdy_9 when v(xdut.xarray.rdy0)={vdd/2} rise=10
+.meas tran t_con_9 when v(xdut.con)={vdd/2} rise=10
+.meas tran t_ck_10  when v(xdut.ckc)={vdd/2} rise=11
+.meas tran t_rdy_10 when v(xdut.xarray.rdy15)={vdd/2} rise=11
+.meas tran decide_00_ns param='(t_rdy_9 - t_ck_9)*1e9'
+.meas tran decide_15_ns param='(t_rdy_10 - t_ck_10)*1e9'
+.meas tran rejoin_ns    param='(t_con_9 - t_ck_9)*1e9'
+
 * ============================================================================
 * Kickback
 * ============================================================================
 * The gates rejoin while the top plate is open, so the hold node alone takes
 * their charge. chold is the linear capacitance on it (C_H and the hold wire).
-.param chold = 1.08p
+.param chold = 1.38p
 .meas tran hold_1 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=2
 .meas tran hold_4 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=5
 .meas tran hr_1 find v(xdut.hold) at={2*per-1n}

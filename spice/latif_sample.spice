@@ -26,8 +26,8 @@ Xidnn   dumn ph1 vss vss             sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0
 Xidpp   dump ph1b vdd vdd            sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xidpn   dump ph1b vss vss            sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
-* Hold capacitor, 1.0 pF
-XCh hold bot cap_cmim w=25.8u l=25.8u
+* Hold capacitor, 1.3 pF
+XCh hold bot cap_cmim w=29.4u l=29.4u
 
 * Bottom-plate switch and its dummy
 * 4 um adds less than 0.2 kOhm to the track path. The dummy takes back the charge

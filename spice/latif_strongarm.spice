@@ -22,25 +22,28 @@ XCgm gm vss cap_cmim w=6.3u l=6.3u
 
 * Input pair
 * WL = 5 um2 for about 1.7 mV of Vth sigma a device; L = 0.5 um lowers Vth
-* by 0.14 V at the bottom reference, cold.
-XM1 xp gp tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u
-XM2 xm gm tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u
+* by 0.14 V at the bottom reference, cold. A larger pair loads the isolated
+* gates, which then follow the tail node further.
+XM1 xp gp tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
+XM2 xm gm tail vss sg13_lv_nmos w=10u l=0.5u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
 
 * Current-defined tail
-* Saturated with its gate at vt, so the integration current does not follow
-* the input common mode.
-XMt tail tg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* The gate stays on vt, so the integration current is set from the first
+* picosecond of compare at every corner and no switch threshold enters it.
+* 8 um2 keeps its share of an interpolated threshold near 0.4 mV.
+XMt tail vt foot vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* Tail gate switch, vss in reset and vt in compare
-XMgN vt  ckc  tg vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgP vt  ckcb tg vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMgR tg  ckcb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMcP ckcb ckc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMcN ckcb ckc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Footer
+* Full swing on ckc. Its drop at the tail current is about 15 mV at the slow corner.
+XMf foot ckc vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * Latch
-XM3 outn outp xp vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM4 outp outn xm vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Near 1.03 V the pair is in triode when the latch fires, and an NMOS latch
+* threshold then reaches the input at a gain near one. WL = 1.6 um2 halves its
+* share. L stays at 0.4 um because a longer latch lets both outputs fall
+* together far enough to fire the ready at the fast corner.
+XM3 outn outp xp vss sg13_lv_nmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XM4 outp outn xm vss sg13_lv_nmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XM5 outn outp vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XM6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
