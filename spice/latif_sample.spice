@@ -12,11 +12,13 @@ Xswn    hold ph1 vin vss             sg13_lv_nmos w=40u l=0.4u ng=8 as=9.1p ad=7
 Xswp    hold ph1b vin vdd            sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * Hold-side dummies
-* Sized from half the main devices to the least pedestal over the span and
-* corners, because the comparator gate capacitors on the hold node move the
-* charge split of the main switch away from half.
-Xdmn    hold dumn hold vss           sg13_lv_nmos w=22.4u l=0.4u ng=4 as=5.936p ad=4.256p ps=35.72u pd=23.92u
-Xdmp    hold dump hold vdd           sg13_lv_pmos w=25.6u l=0.2u ng=4 as=6.784p ad=4.864p ps=40.52u pd=27.12u
+* The gate loads on the hold node take part of the top-plate charge past the
+* bottom plate, and the pedestal bows over the span. Dummies of two lengths
+* give the fit two shapes a type; the widths were fitted over the three
+* corners at 0.55, 0.80 and 1.05 V.
+Xdmn    hold dumn hold vss           sg13_lv_nmos w=7.5u l=0.8u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
+Xdmp    hold dump hold vdd           sg13_lv_pmos w=6.4u l=0.2u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u
+Xdmp2   hold dump hold vdd           sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
 * Dummy drivers
 * Each dummy follows the edge of its own main device through one inverter,
