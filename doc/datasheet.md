@@ -29,8 +29,11 @@ The order of events in one period is given below. The code of a sample is regist
 
 | Event | Order |
 |---|---|
-| CLK rises | ckreg rises, ckc falls (comparators reset), con rises (gates rejoin hold and taps), ph1 rises (track) |
+| CLK rises | ckreg rises, ckc falls (comparators reset), ph1 rises (track) |
 | CLK falls | ph1e falls (sampling instant), ph1 falls, ph1e rises (bottom plate grounded for the hold), con falls (gates isolated), ckc rises (compare) |
+| ckc rise plus the rejoin delay | con rises (gates rejoin the hold node and the taps while the top plate is still open) |
+
+The rejoin delay is 9.9 ns at tt, 13.3 ns at slow and 8.9 ns at fast, against comparator decisions of 2.0 ns or less on their thresholds (sample bench). The reset at the next CLK rise returns most of the charge that the gates take when they rejoin, before the top plate closes.
 
 ## 4. Characteristics
 
