@@ -11,6 +11,7 @@ XMiSN inp con  gp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u p
 XMiSP inp conb gp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMiRN inm con  gm vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMiRP inm conb gm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * Hold-side dummies
 * All 16 comparators inject into the floating hold node when con falls, and
 * gp follows it while its switch is still on, which a tap held by the ladder
