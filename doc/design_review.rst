@@ -41,8 +41,8 @@ configuration.
      - serious
      - ph1e grounds the bottom plate again for the hold, half-size dummies on
        the hold side, C_H of 2 to 4 pF.
-     - sample bench: rows sample_pedestal (every corner) and sample_step
-       (slow corner, fast mode).
+     - sample bench: rows sample_pedestal and sample_gate (every corner,
+       both modes), read at the comparator gates.
    * - DR4
      - The parallel ladder's vrefn switch is off at the slow corner, and its
        mismatch can exceed 4 mV.
