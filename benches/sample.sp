@@ -8,9 +8,10 @@ LATIF sample: comparator gates after full-scale steps, pedestal and kickback
 
 * Input sequence
 * Samples 0 to 2 hold 0.55 V, 3 to 5 hold 1.05 V, 6 holds 0.55 V, 7 and 8
-* hold 0.80 V, and 9 and 10 sit on the thresholds of comparators 0 and 15. Each step comes 3 ns after the CLK rise that starts its track
-* phase, once the top plate has closed at every corner, so that the pin cannot
-* settle ahead of the hold node.
+* hold 0.80 V, and 9 and 10 sit on the thresholds of comparators 0 and 15.
+* Each step comes 3 ns after the CLK rise that starts its track phase, once
+* the top plate has closed at every corner, so that the pin cannot settle
+* ahead of the hold node.
 .param tlag = 3n
 Vsrc vsrc 0 pwl(0 0.55
 + {3*per+tlag} 0.55 {3*per+tlag+1n} 1.05
