@@ -77,6 +77,10 @@ The gates rejoin the hold node and the taps while the top plate is still open, s
 
 The isolation switches move gp and gm by different amounts when con falls, because gp hangs on the floating hold node, which all 16 comparators disturb at once, while gm hangs on a tap that the ladder holds. With the input on the threshold, gp moves against gm by -0.36 to -0.39 mV at slow, -1.3 (1 MS/s) and -2.5 mV (10 MS/s) at tt and -0.5 and -3.8 mV at fast at comparator 0, and by up to +2.1 mV at comparator 15. This offset moves every main and interpolated threshold near the ends of the span, and it is not seen by a bench with split inputs.
 
+### 4.2 Sampling instant
+
+The held value follows the pin at the fall of ph1e. With ramps of 2 mV/ns at the input, the effective sampling instant lies within 0.12 ns of that edge at tt and fast for inputs of 0.65, 0.80 and 0.95 V. At the slow corner it moves from 1.35 ns before the edge at 0.65 V to 0.12 ns after it at 0.95 V, because the top-plate switch is weakest near 0.65 V there.
+
 Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, the encoder's routed slack, the extracted slice, and the 1 MS/s mismatch run.
 
 ## 5. Blocks

@@ -10,4 +10,12 @@ These failures were met while reworking the path from VIN to the comparator gate
 6. **Differential injection.** When con falls, all 16 isolation switches put charge on the floating hold node, and gp follows the hold node while its switch is still on, whereas gm sits on a tap that the ladder holds. With the input on the threshold of comparator 0, gp moved against gm by -0.34 mV at slow, -2.7 mV at tt and -6.1 mV at fast in 10 MS/s mode. Half-size dummies on inp (gate on conb and con) take back part of the hold node's charge and leave -0.39, -2.5 and -3.8 mV (-0.36, -1.3 and -0.5 mV at 1 MS/s, where the taps are softer), and +2.1 mV at comparator 15 at fast. Dummies on both inp and inm did not help, because they disturb the tap as much as the hold node. This still exceeds the 0.5 mV line for injection in the interpolation budget at tt and fast. The pair bench cannot see it, since its split inputs do not share a floating node. A bottom-plate switch on each gate capacitor, opened just before con falls, or a smaller NMOS switch with the settling margin that is left (0.23 mV of 0.5 mV at slow), are the next steps.
 7. **Pedestal bows over the span.** The gate loads on the hold node (16 x 60 fF and the input pairs against C_H = 1.3 pF) take part of the top-plate charge past the bottom plate, and the pedestal is highest near 0.80 V at every corner. The widths of the two hold-side dummies alone left a best fit of 0.48 mV (a linear model from three runs a corner). Dummies of two channel lengths, refitted twice, gave 0.63 and then 0.55 mV measured (pedestal deck at 0.55, 0.80 and 1.05 V, fast mode), because the model is only linear near its base point. With the dummies on inp of item 6 the sample bench gives 0.58 mV at tt, 0.55 mV at slow and 0.45 mV at fast (1 MS/s is the worse mode at tt and slow), so the sample_pedestal row (0.5 mV) is still missed.
 8. **Tap residue.** When con falls, tap 0 sits about 1.3 mV above its ladder value in both modes at the slow corner. It is the same in every conversion, so the gate error after a step stays small, but it shifts main threshold 0. The tap recovery is set by the ladder and the comparator reset, not by the input path.
-9. **Sampling instant.** Ramps of +2 and -2 mV/ns through the 1 kOhm source, centred on a sampling edge at 0.65, 0.80 and 0.95 V (latif_core, slow corner, 10 MS/s), put the held value at the pin's value 1.35 ns before the fall of ph1e at 0.65 V, 0.22 ns before it at 0.80 V and within 0.1 ns of it at 0.95 V. The held value follows the pin at the fall of ph1e, not at the fall of ph1 0.8 ns later, so the gate loads on the hold node do not move the instant to the top-plate edge. What moves with the input is the lag of the hold node and the gates behind the pin, through the top-plate switch, whose resistance is highest near 0.65 V at the slow corner. For a full-scale 5 MHz sine (7.9 mV/ns at most) the 1.4 ns spread is up to 11 mV of error at the steepest points, which the sine-fit SNDR of the model must carry or a wider top-plate switch must remove. The flat samples of the same run gave pedestals of +0.03, +0.03 and -0.21 mV.
+9. **Sampling instant.** Ramps of +2 and -2 mV/ns through the 1 kOhm source, centred on a sampling edge at 0.65, 0.80 and 0.95 V (latif_core, 10 MS/s, the gate of comparator 0 read as in the sample bench, the pin's ramp extrapolated to the held value), give the effective sampling instant against the fall of ph1e in the table below. ph1 falls 0.6 to 0.8 ns after ph1e.
+
+   | Corner | 0.65 V | 0.80 V | 0.95 V |
+   |---|---|---|---|
+   | tt | -0.07 ns | -0.09 ns | +0.08 ns |
+   | slow | -1.35 ns | -0.22 ns | +0.12 ns |
+   | fast | +0.08 ns | +0.06 ns | +0.10 ns |
+
+   At tt and fast the instant stays within 0.12 ns of the fall of ph1e at every level, so the gate loads on the hold node do not move it to the fall of ph1. At the slow corner the hold node lags the pin through the top-plate switch, whose NMOS is off above about 0.6 V there while its PMOS is still weak, and the instant moves by 1.5 ns over the span. For a full-scale 5 MHz sine (7.9 mV/ns at most) that is up to 11 mV at the steepest points at the slow corner. Widening the isolation PMOS to 4 um moved it only from -1.35 to -1.20 ns at 0.65 V, so the top-plate switch must be widened (with a new dummy fit) to remove it. The flat samples of the same runs gave pedestals from -0.21 to +0.44 mV.
