@@ -27,7 +27,6 @@ XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 XCgp gp vss cap_cmim w=6.3u l=6.3u
 XCgm gm vss cap_cmim w=6.3u l=6.3u
 
-* With the 60 fF gate capacitors the common-mode error at the fast corner grows (slice rig, pair 10/0.5, latch 4/0.4: pairs 0, 7, 14 at +0.5, -2.8, -2.3 mV against +2.0, -0.8, -1.5 mV with 150 fF and 1 um switches, same clock).
 * Input pair
 * WL = 8 um2 for about 1.4 mV of Vth sigma a device; L = 0.5 um lowers Vth
 * by 0.14 V at the bottom reference, cold. A larger pair loads the isolated
