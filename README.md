@@ -25,12 +25,12 @@ The figures come from one `signoff run signoff/latif.toml` on 2026-12-22 (called
 | power_10msps | 120 uW | 78.2 | | | met |
 | sigma of main thresholds, 24 seeds | 4 mV | 2.3 to 5.4 | | | open: 8 of 16 over, seed 15 out of bracket |
 | sigma of interpolated thresholds, 24 seeds | 4 mV | 2.8 to 4.9 | | | open: 4 of 15 over |
-| sample_pedestal, pedestal at the gate, worst of 0.55, 0.80 and 1.05 V, both modes (2) | 0.5 mV | 0.58 | 0.55 | 0.45 | open (own row) |
-| sample_gate, gates of comparators 0 and 15 after full-scale steps, both modes (2) | 0.5 mV | 0.079 | 0.23 | 0.042 | met (own row) |
+| sample_pedestal, pedestal at the gate, worst of 0.55, 0.80 and 1.05 V, both modes (2) | 0.5 mV | 0.58 | 0.55 | 0.42 | open (own row) |
+| sample_gate, gates of comparators 0 and 15 after full-scale steps, both modes (2) | 0.5 mV | 0.12 | 0.31 | 0.093 | met (own row) |
 | clock_order, least gap between ordered clock edges (2) | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
 | model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
 
-(2) From `signoff sim signoff/latif.toml sample` and `clock` at each corner, after the rework of the input path (early rejoin, 60 fF gate capacitors, 1.3 pF hold capacitor) and with the vt tail gate and footer in the comparator; the other rows of the table are still from the first cut.
+(2) From `signoff sim signoff/latif.toml sample` and `clock` at each corner, after the rework of the input path (early rejoin, 60 fF gate capacitors, 1.3 pF hold capacitor) and with the vt tail gate, footer and 16/0.5 um input pair in the comparator (the clock gaps at tt and slow with the 10/0.5 um pair, which does not load the clock nets); the other rows of the table are still from the first cut.
 
 The sigma figures are from `signoff sim signoff/latif.toml mismatch --corner tt`, over the 23 seeds that ran to the end; signoff itself gives the sigma rows no figure while one seed fails. The interpolated thresholds of the bottom, middle and top pairs, from their tap midpoints, are 1.99, -0.19 and -0.30 mV at tt, 0.47, -1.20 and -2.90 mV at slow, and 1.49, -0.61 and 0.12 mV at fast (pair bench, the sign-off run).
 
@@ -44,7 +44,7 @@ The benches cost the following CPU time in the sign-off run, with eight runs sha
 | mismatch | 24 at tt | 20 | about 270 (sim run above) |
 | resolve | 1 | 18 | 255 |
 | power | 2 | 12 | 458 to 460 |
-| sample | 6 (3 corners, 2 modes) | 11 | 179 to 187 at slow (2) |
+| sample | 6 (3 corners, 2 modes) | 11 | 150 to 187 (2) |
 | clock | 3 | | 81 to 96 |
 
 The whole sign-off run took 54 minutes on eight cores, and the final run of .ci/run on a clean clone 51 minutes, with the three pair runs as the longest path. That is over the 30 minutes that CI aims at.

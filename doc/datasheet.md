@@ -33,7 +33,7 @@ The order of events in one period is given below. The code of a sample is regist
 | CLK falls | ph1e falls (sampling instant), ph1 falls, ph1e rises (bottom plate grounded for the hold), con falls (gates isolated), ckc rises (compare) |
 | ckc rise plus the rejoin delay | con rises (gates rejoin the hold node and the taps while the top plate is still open) |
 
-The rejoin delay is 9.9 ns at tt, 13.3 ns at slow and 8.9 ns at fast, against comparator decisions of 2.0 ns or less on their thresholds (sample bench). The reset at the next CLK rise returns most of the charge that the gates take when they rejoin, before the top plate closes.
+The rejoin delay is 9.9 ns at tt, 13.3 ns at slow and 8.9 ns at fast, against comparator decisions of 2.2 ns or less on their thresholds (sample bench). The reset at the next CLK rise returns most of the charge that the gates take when they rejoin, before the top plate closes.
 
 ## 4. Characteristics
 
@@ -53,13 +53,13 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Supply and reference power | 10 MS/s | 78.2 | | | uW |
 | Main threshold sigma, 23 seeds (1) | 10 MS/s | 2.3 to 5.4 | | | mV |
 | Interpolated threshold sigma, 23 seeds (1) | 10 MS/s | 2.8 to 4.9 | | | mV |
-| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (2) | both modes | 0.58 | 0.55 | 0.45 | mV |
-| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (2) | both modes | 0.079 | 0.23 | 0.042 | mV |
+| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (2) | both modes | 0.58 | 0.55 | 0.42 | mV |
+| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (2) | both modes | 0.12 | 0.31 | 0.093 | mV |
 | Least gap between ordered clock edges (3) | both rates | 0.52 | 0.55 | 0.49 | ns |
 
 (1) From `signoff sim signoff/latif.toml mismatch --corner tt`, over the seeds that ran to the end. Seed 15 put main threshold 15 more than one LSB below its nominal value, so that run stopped.
 
-(2) From `signoff sim signoff/latif.toml sample --corner tt|slow|fast` on 2026-12-22 (both modes, worst of the two), on latif_core with the ladder and the comparator with the vt tail gate and footer. The gates are read just before con falls. VIN steps 3 ns after the CLK rise that starts the track phase.
+(2) From `signoff sim signoff/latif.toml sample --corner tt|slow|fast` on 2026-12-22 (both modes, worst of the two), on latif_core with the ladder and the comparator with the vt tail gate, footer and 16/0.5 um input pair. The gates are read just before con falls. VIN steps 3 ns after the CLK rise that starts the track phase.
 
 (3) From `signoff sim signoff/latif.toml clock --corner tt|slow|fast` on 2026-12-22.
 
@@ -69,13 +69,13 @@ The gates rejoin the hold node and the taps while the top plate is still open, s
 
 | Parameter | Input | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Charge drawn from the hold node at rejoin | 0.55 V | 109 | 79 | 143 | fC |
-| Charge drawn from the hold node at rejoin | 1.05 V | 260 | 214 | 305 | fC |
-| Pin disturbance, 1 kOhm and 2 pF source | 0.55 V | 4.4 | 3.3 | 8.8 | mV |
-| Pin disturbance, 1 kOhm and 2 pF source | 1.05 V | 8.0 | 7.3 | 9.4 | mV |
-| Tap 0 and tap 15 at the end of the hold phase, from their value at the fall of con | | -2.2 | -4.1 | -0.9 | mV |
+| Charge drawn from the hold node at rejoin | 0.55 V | 151 | 109 | 195 | fC |
+| Charge drawn from the hold node at rejoin | 1.05 V | 351 | 293 | 408 | fC |
+| Pin disturbance, 1 kOhm and 2 pF source | 0.55 V | 4.7 | 3.3 | 10.0 | mV |
+| Pin disturbance, 1 kOhm and 2 pF source | 1.05 V | 7.8 | 7.0 | 8.8 | mV |
+| Tap 0 and tap 15 at the end of the hold phase, from their value at the fall of con | | -3.8 | -6.6 | -1.8 | mV |
 
-The isolation switches move gp and gm by different amounts when con falls, because gp hangs on the floating hold node, which all 16 comparators disturb at once, while gm hangs on a tap that the ladder holds. With the input on the threshold, gp moves against gm by -0.36 to -0.39 mV at slow, -1.3 (1 MS/s) and -2.5 mV (10 MS/s) at tt and -0.5 and -3.8 mV at fast at comparator 0, and by up to +2.1 mV at comparator 15. This offset moves every main and interpolated threshold near the ends of the span, and it is not seen by a bench with split inputs.
+The isolation switches move gp and gm by different amounts when con falls, because gp hangs on the floating hold node, which all 16 comparators disturb at once, while gm hangs on a tap that the ladder holds. With the input on the threshold, gp moves against gm at comparator 0 by -0.35 (1 MS/s) and -0.37 mV (10 MS/s) at slow, -1.2 and -2.3 mV at tt and -0.46 and -3.4 mV at fast, and at comparator 15 by up to +1.9 mV at fast. This offset moves every main and interpolated threshold near the ends of the span, and it is not seen by a bench with split inputs.
 
 ### 4.2 Sampling instant
 
@@ -91,7 +91,7 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 |---|---|
 | latif_sample | 1.3 pF cap_cmim hold capacitor, 4 um NMOS bottom-plate switch with its dummy, CMOS top-plate switch (NMOS 40/0.4 um, PMOS 40/0.2 um) with fitted dummies of two lengths on the hold side |
 | latif_ladder | main ladder of 32 rhigh units of 12.5 kOhm (166 um2), parallel ladder of 32 units of 1.25 kOhm (170 um2) tied to vrefn and joined at vrefp by a 160 um PMOS and at every tap by a CMOS switch, 37.5 fF on every tap |
-| latif_strongarm | input pair 10/0.5 um behind CMOS isolation switches (NMOS 2/0.5 um, PMOS 2/0.13 um) with half-size dummies on inp, 60 fF cap_cmim on each gate, current-defined tail 8/1 um with its gate on vt and a 4/0.13 um footer on ckc, latch NMOS 4/0.4 um, symmetric ready NAND |
+| latif_strongarm | input pair 16/0.5 um behind CMOS isolation switches (NMOS 2/0.5 um, PMOS 2/0.13 um) with half-size dummies on inp, 60 fF cap_cmim on each gate, current-defined tail 8/1 um with its gate on vt and a 4/0.13 um footer on ckc, latch NMOS 4/0.4 um, symmetric ready NAND |
 | latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs |
 | latif_slice | two comparators and their time comparator |
 | latif_clock | starved-inverter delay taps, the rejoin delay (starved inverter on 54 fF) and the phase logic |
