@@ -13,9 +13,11 @@ Xib1n   d0 clkb vss vss              sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 * Delay taps d1 to d4
 * Each tap is a starved inverter and a restoring inverter. The 5 um pull-down
 * delays a rising edge by about 1 ns, which gives the comparators time to reset
-* before con rises. The 0.45 um pull-up delays a falling edge by about 0.6 ns,
-* so compare starts soon after the sampling edge. Long channels keep both
-* delays within 20% of typical over the corners.
+* before ph1 rises. The 0.45 um pull-up delays a falling edge by about 0.6 ns,
+* so compare starts soon after the sampling edge. Tap 3 has a 2 um pull-up, so
+* that con falls about 2 ns after the bottom plate returns to vss and the hold
+* node has settled. Long channels keep the delays within 20% of typical over
+* the corners.
 Xt1ap   s1 d0 vdd vdd                sg13_lv_pmos w=0.15u l=0.45u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xt1an   s1 d0 vss vss                sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xt1bp   d1 s1 vdd vdd                sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
