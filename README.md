@@ -58,6 +58,7 @@ Two commands do all set-up and work from a clone:
 | `make signoff` | builds the encoder (Icarus image for d_cosim, Yosys netlist, its SPICE) and the drawn cells (GDS from Magic under `build/layout/`), then runs `signoff run` on `signoff/latif_tcomp.toml`, `signoff/latif_slice.toml` and `signoff/latif.toml` |
 | `make layout-pictures` | redraws the committed pictures of the drawn cells in `doc/figures/` |
 | `make test` | builds the encoder and runs the pytest suite |
+| `make crossings`, `make fast-toggle`, `make mismatch-1msps` | recorded runs outside CI, from `sweeps/latif_sweeps.toml`: the block benches at the crossings of the specification's ranges, the staircase with FAST changed between samples, and the 1 MS/s mismatch run on 8 seeds |
 
 `signoff` is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make signoff` prints first. `.ci/run` installs the Python packages (numpy, pytest), checks for the tools that the machine image provides (ngspice 45, Icarus Verilog, Yosys, Magic, KLayout, signoff) and calls both commands.
 
@@ -70,6 +71,7 @@ Two commands do all set-up and work from a clone:
 | `rtl/` | latif_encoder (SystemVerilog), its d_cosim wrapper, and the script that writes the synthesised netlist as SPICE |
 | `benches/` | ngspice decks (convert, jump, power, sample, clock, tcomp, slice) and Python command benches (pair, mismatch, resolve) |
 | `latif/` | the Python package: ngspice session stepped by stop, alter and resume, threshold bisection, sine-fit SNDR, transistor rigs |
+| `sweeps/` | the configuration of the recorded runs outside CI, with the crossing corners |
 | `signoff/` | the sign-off configurations (latif.toml, and latif_tcomp.toml and latif_slice.toml for the drawn time comparator and slice), the locked limits and the pending list |
 | `tests/` | pytest suite, with its inputs in `tests/cases/` |
 | `doc/` | datasheet notes, design review findings (`doc/design_review.rst`) and design failures (`doc/notes/`) |
