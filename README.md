@@ -11,43 +11,37 @@ FAST ─────────────────────────
 
 ## 1. Results
 
-This is the first cut on transistors. Every figure is from the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number model is not built.
+This cut reworks the input path (isolation switches that settle the gates after a full-scale step, early rejoin, 1.3 pF hold capacitor) and the comparator tail (gate on vt, clocked footer, wider pair and latch), and draws latif_tcomp and latif_slice. Every bench of the main configuration simulates the extracted tcomp and slice and the schematic of the other blocks, with junction areas and estimated wire loads. The real-number model is not built.
 
-The figures come from one `signoff run signoff/latif.toml` on 2026-12-22 (called "the sign-off run" below), except where another run is named, in fast mode unless a mode is given.
+Unless another run is named, the figures come from the final run of `.ci/run` on a clean clone on 2026-12-23 ("the CI run" below), in fast mode unless a mode is given.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert, code error over the staircase, 10 MS/s and 1 MS/s | 1 LSB | 0 | 0 | 0 | met |
-| convert_jump, wrong codes, code centres 13 codes apart, both modes | 0 | 0 | | | met (own row) |
-| interpolation, worst interpolated threshold from its tap midpoint | 3 mV | 1.99 | 2.90 | 1.49 | met on the schematic; not yet extracted |
-| resolve, last output valid after the CLK falling edge | 40 ns | | 7.15 | | met |
-| power_1msps | 15 uW | 7.71 | | | met |
-| power_10msps | 120 uW | 78.2 | | | met |
-| sigma of main thresholds, 24 seeds | 4 mV | 2.3 to 5.4 | | | open: 8 of 16 over, seed 15 out of bracket |
-| sigma of interpolated thresholds, 24 seeds | 4 mV | 2.8 to 4.9 | | | open: 4 of 15 over |
-| sample_pedestal, pedestal at the gate, worst of 0.55, 0.80 and 1.05 V, both modes (2) | 0.5 mV | 0.58 | 0.55 | 0.42 | open (own row) |
+| convert, code error over the staircase, both modes | 1 LSB | 1 | 1 | 0 | met |
+| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred | 3 mV | 9.91 | not located | 13.4 | open |
+| sigma of main and interpolated thresholds, 24 seeds (1) | 4 mV | 3.47 and 2.85 | | | met at tt (1) |
 | sample_gate, gates of comparators 0 and 15 after full-scale steps, both modes (2) | 0.5 mV | 0.12 | 0.31 | 0.093 | met (own row) |
+| sample_pedestal, pedestal at the gate, both modes (2) | 0.5 mV | 0.58 | 0.55 | 0.42 | open (own row) |
 | clock_order, least gap between ordered clock edges (2) | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
+| resolve (3) | 40 ns | | 10.18 | | met |
+| power_1msps, power_10msps (2) | 15 and 120 uW | 9.09 and 91.8 | | | met |
+| tcomp_offset, extracted time comparator (latif_tcomp configuration) | 1 ps | 0.40 | 0.13 | 0.48 | met |
+| slice_interpolation, extracted slice alone (latif_slice configuration) | 3 mV | 1.78 | 4.47 | 2.16 | open at slow |
 | model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
 
-(2) From `signoff sim signoff/latif.toml sample` and `clock` at each corner, after the rework of the input path (early rejoin, 60 fF gate capacitors, 1.3 pF hold capacitor) and with the vt tail gate, footer and 16/0.5 um input pair in the comparator (the clock gaps at tt and slow with the 10/0.5 um pair, which does not load the clock nets); the other rows of the table are still from the first cut.
+(1) From `signoff sim signoff/latif.toml mismatch --corner tt --samples 24` with the schematic slice, before the slice was drawn: worst main sigma 3.47 mV (comparator 15), worst interpolated 2.85 mV.
 
-The sigma figures are from `signoff sim signoff/latif.toml mismatch --corner tt`, over the 23 seeds that ran to the end; signoff itself gives the sigma rows no figure while one seed fails. The interpolated thresholds of the bottom, middle and top pairs, from their tap midpoints, are 1.99, -0.19 and -0.30 mV at tt, 0.47, -1.20 and -2.90 mV at slow, and 1.49, -0.61 and 0.12 mV at fast (pair bench, the sign-off run).
+(2) From `signoff sim signoff/latif.toml sample`, `clock` and `power` at each corner on the schematic slice, worst of the two modes.
 
-The benches cost the following CPU time in the sign-off run, with eight runs sharing the machine's eight cores. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason). One conversion of latif_core costs 13 to 15 CPU seconds there.
+(3) From `signoff sim signoff/latif.toml resolve --corner slow` with the extracted slice, 0 outputs at the wrong level.
+
+The interpolation row is met by the first cut (1.81 mV at tt on the new pair bench) and missed by this cut. Runs at tt that swap one part of the input path at a time point at the wider isolation NMOS that settles the gates, which has about eight times the gate area of the first cut's: with the first-cut switches on the same comparator core the figure is 3.39 mV, and the rejoin time, the dummies and the gate capacitors move it little. They are listed in the design note on the isolation switch and the interpolation.
+
+The benches cost the following CPU time in the CI run, with eight runs sharing the machine's eight cores. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason).
 
 | Bench | Runs | Conversions a run | CPU seconds a run |
 |---|---|---|---|
-| convert | 6 (3 corners, 2 modes) | 35 | 465 to 515 |
-| jump | 2 | 35 | 516 to 521 |
-| pair | 3 | 188 | 2440 to 2777 |
-| mismatch | 24 at tt | 20 | about 270 (sim run above) |
-| resolve | 1 | 18 | 255 |
-| power | 2 | 12 | 458 to 460 |
-| sample | 6 (3 corners, 2 modes) | 11 | 150 to 187 (2) |
-| clock | 3 | | 81 to 96 |
-
-The whole sign-off run took 54 minutes on eight cores, and the final run of .ci/run on a clean clone 51 minutes, with the three pair runs as the longest path. That is over the 30 minutes that CI aims at.
+| pair | 3 | 40 (24 on latif_array, 16 on latif_core) | 904 to 980 |
 
 ## 2. Use
 

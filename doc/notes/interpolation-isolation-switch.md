@@ -14,6 +14,6 @@
 | First-cut input path, hold capacitor and clock | 2.72 | -0.62 mV |
 | First cut, comparator core too | 1.81 | -0.64 mV |
 
-**Cause.** The error follows the isolation switch, not the rejoin time, the dummies or the hold capacitor. The 2/0.5 um NMOS holds about eight times the channel charge of the 1/0.13 um device, and half of it goes into the tap when con falls, on every comparator at once. The ladder recovers from that kick only in part before the next conversion, and the kick and the gate's share of it depend on where the tap sits in the span.
+**Cause.** The error follows the isolation switch, not the rejoin time, the dummies or the hold capacitor. The 2/0.5 um NMOS has about eight times the gate area of the 1/0.13 um device, and part of its channel charge goes into the tap when con falls, on every comparator at once. The taps read 3 to 6 mV low at the bottom when con falls, so the ladder has not recovered from the previous kicks. How the kick and the gate's share of it vary along the span has not been traced further.
 
 **Fix.** Not made in this cut. The tap side of the switch only ever tracks a DC tap and the kick, so it can stay small while the hold side keeps the wide NMOS that settles a full-scale step; an injection this unequal then needs its own dummy on gm. A smaller NMOS at L = 0.5 um on both sides, with the settling margin that is left at slow (0.25 mV of 0.5 mV), is the other candidate.
