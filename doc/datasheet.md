@@ -37,34 +37,37 @@ The rejoin delay is 9.9 ns at tt, 13.3 ns at slow and 8.9 ns at fast, against co
 
 ## 4. Characteristics
 
-The figures below come from ngspice on the schematic, with junction areas and estimated wire loads, through the benches of the sign-off configuration. Nothing is drawn or extracted yet, and the real-number model is not built, so the rows that need them are open. Each figure names its run.
+The figures below come from ngspice, with junction areas on every device. latif_tcomp and latif_slice are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The real-number model is not built, so the rows that need it are open. Each figure names its run.
 
-The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a run is named, the figure is from `signoff run signoff/latif.toml` of 2026-12-22.
+The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a run is named, the figure is from the final `.ci/run` of 2026-12-23, which runs `signoff run` on each configuration.
 
 | Parameter | Condition | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Code error, 32-step staircase at code centres | 1 MS/s and 10 MS/s | 0 | 0 | 0 | LSB |
-| Wrong codes, code centres 13 codes apart | both modes | 0 | | | |
-| Worst interpolated threshold from tap midpoint | 10 MS/s | 1.99 | 2.90 | 1.49 | mV |
-| Worst interpolated threshold from main-threshold midpoint | 10 MS/s | 2.44 | 4.64 | 1.95 | mV |
-| Tap voltage at the fall of con, from T(2j+1) | 10 MS/s | -0.90 to -0.36 | -0.86 to -0.21 | -0.96 to -0.27 | mV |
-| Last th or tc valid after CLK falls, 1 mV from threshold | 10 MS/s | | 7.15 | | ns |
-| Supply and reference power | 1 MS/s | 7.71 | | | uW |
-| Supply and reference power | 10 MS/s | 78.2 | | | uW |
-| Main threshold sigma, 23 seeds (1) | 10 MS/s | 2.3 to 5.4 | | | mV |
-| Interpolated threshold sigma, 23 seeds (1) | 10 MS/s | 2.8 to 4.9 | | | mV |
-| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (2) | both modes | 0.58 | 0.55 | 0.42 | mV |
-| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (2) | both modes | 0.12 | 0.31 | 0.093 | mV |
+| Code error, 32-step staircase at code centres | 1 MS/s and 10 MS/s | 1 | 1 | 0 | LSB |
+| Worst interpolated threshold from tap midpoint, VIN-referred (1) | 10 MS/s | 9.91 | not located | 13.4 | mV |
+| Worst interpolated threshold from tap midpoint, on the array's inputs (1) | 10 MS/s | 8.14 | not located | 10.7 | mV |
+| Last th or tc valid after CLK falls, 1 mV from threshold (2) | 10 MS/s | | 10.18 | | ns |
+| Supply and reference power (3) | 1 MS/s | 9.09 | | | uW |
+| Supply and reference power (3) | 10 MS/s | 91.8 | | | uW |
+| Main threshold sigma, worst of 16, 24 seeds (4) | 10 MS/s | 3.47 | | | mV |
+| Interpolated threshold sigma, worst of 15, 24 seeds (4) | 10 MS/s | 2.85 | | | mV |
+| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | both modes | 0.58 | 0.55 | 0.42 | mV |
+| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | both modes | 0.12 | 0.31 | 0.093 | mV |
 | Least gap between ordered clock edges (3) | both rates | 0.52 | 0.55 | 0.49 | ns |
-| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.40 | 0.13 | 0.48 | ps |
+| Time comparator offset, ready skew at which tc changes (5) | extracted | 0.40 | 0.13 | 0.48 | ps |
+| Interpolated threshold of the slice alone, worst of positions 0 and 7 (6) | extracted | 1.78 | 4.47 | -2.16 | mV |
 
-(1) From `signoff sim signoff/latif.toml mismatch --corner tt`, over the seeds that ran to the end. Seed 15 put main threshold 15 more than one LSB below its nominal value, so that run stopped.
+(1) Pair bench. At the slow corner the even interpolated thresholds 0 to 10 lie more than 7.5 mV from their nominal values, outside the bench's brackets.
 
-(2) From `signoff sim signoff/latif.toml sample --corner tt|slow|fast` on 2026-12-22 (both modes, worst of the two), on latif_core with the ladder and the comparator with the vt tail gate, footer and 16/0.5 um input pair. The gates are read just before con falls. VIN steps 3 ns after the CLK rise that starts the track phase.
+(2) From `signoff sim signoff/latif.toml resolve --corner slow` with the extracted slice, with every output at the level that its input asks for.
 
-(3) From `signoff sim signoff/latif.toml clock --corner tt|slow|fast` on 2026-12-22.
+(3) From `signoff sim signoff/latif.toml sample`, `clock` and `power` on 2026-12-22, on the schematic slice, worst of both modes. The sample bench runs on latif_core with the ladder. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
-(4) From `signoff run signoff/latif_tcomp.toml -j 1` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
+(4) From `signoff sim signoff/latif.toml mismatch --corner tt --samples 24` on 2026-12-22, on the schematic slice with a 2 pF hold capacitor.
+
+(5) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
+
+(6) From `signoff run signoff/latif_slice.toml`, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
 
 ### 4.1 Kickback
 
