@@ -57,7 +57,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Time comparator offset, ready skew at which tc changes (5) | extracted | 0.40 | 0.13 | 0.48 | ps |
 | Interpolated threshold of the slice alone, worst of positions 0 and 7 (6) | extracted | 1.78 | 4.47 | -2.16 | mV |
 
-(1) Pair bench. At the slow corner the even interpolated thresholds 0 to 10 lie more than 7.5 mV from their nominal values, outside the bench's brackets.
+(1) Pair bench. At the slow corner the even interpolated thresholds 0 to 10 lie more than 7.4 mV above their nominal values, outside the bench's brackets.
 
 (2) From `signoff sim signoff/latif.toml resolve --corner slow` with the extracted slice, with every output at the level that its input asks for.
 
