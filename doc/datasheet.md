@@ -50,7 +50,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Supply and reference power (3) | 1 MS/s | 9.09 | | | uW |
 | Supply and reference power (3) | 10 MS/s | 91.8 | | | uW |
 | Main threshold sigma, worst of 16, 24 seeds (4) | 10 MS/s | 3.47 | | | mV |
-| Interpolated threshold sigma, worst of 15, 24 seeds (4) | 10 MS/s | 2.85 | | | mV |
+| Interpolated threshold sigma, worst of 15, 24 seeds (4) | 10 MS/s | 2.88 | | | mV |
 | S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | both modes | 0.58 | 0.55 | 0.42 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | both modes | 0.12 | 0.31 | 0.093 | mV |
 | Least gap between ordered clock edges (3) | both rates | 0.52 | 0.55 | 0.49 | ns |
@@ -63,7 +63,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 (3) From `signoff sim signoff/latif.toml sample`, `clock` and `power` on 2026-12-22, on the schematic slice, worst of both modes. The sample bench runs on latif_core with the ladder. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
-(4) From `signoff sim signoff/latif.toml mismatch --corner tt --samples 24` on 2026-12-22, on the schematic slice with a 2 pF hold capacitor.
+(4) Sample standard deviation over the 24 seeds' figures of the mismatch bench in the CI run, on the extracted slice.
 
 (5) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
 
