@@ -23,8 +23,8 @@ Unless another run is named, the figures come from the final run of `.ci/run` on
 | sample_gate, gates of comparators 0 and 15 after full-scale steps, both modes (2) | 0.5 mV | 0.12 | 0.31 | 0.093 | met (own row) |
 | sample_pedestal, pedestal at the gate, both modes (2) | 0.5 mV | 0.58 | 0.55 | 0.42 | open (own row) |
 | clock_order, least gap between ordered clock edges (2) | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
-| resolve (3) | 40 ns | | 10.18 | | met |
-| power_1msps, power_10msps (2) | 15 and 120 uW | 9.09 and 91.8 | | | met |
+| resolve, extracted slice | 40 ns | | 10.18 | | met |
+| power_1msps, power_10msps, extracted slice | 15 and 120 uW | 15.7 and 154 | | | open (9.09 and 91.8 on the schematic slice (2)) |
 | tcomp_offset, extracted time comparator (latif_tcomp configuration) | 1 ps | 0.40 | 0.13 | 0.48 | met |
 | slice_interpolation, extracted slice alone (latif_slice configuration) | 3 mV | 1.78 | 4.47 | 2.16 | open at slow |
 | model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
@@ -44,7 +44,7 @@ The benches cost the following CPU time in the CI run, with eight runs sharing t
 | pair | 3 | 40 (24 on latif_array, 16 on latif_core) | 904 to 980 |
 | mismatch | 24 at tt | 30 | 680 to 740 |
 
-The CI run was still running the other benches (the mismatch runs that the model rows draw at slow and fast, jump, sample, clock, power and resolve) when this was written, so their CPU times are not recorded here.
+The CI run was still running the other benches (the mismatch runs that the model rows draw at slow and fast, jump, sample and clock) when this was written, so their CPU times are not recorded here.
 
 ## 2. Use
 

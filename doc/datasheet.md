@@ -47,8 +47,10 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Worst interpolated threshold from tap midpoint, VIN-referred (1) | 10 MS/s | 9.91 | not located | 13.4 | mV |
 | Worst interpolated threshold from tap midpoint, on the array's inputs (1) | 10 MS/s | 8.14 | not located | 10.7 | mV |
 | Last th or tc valid after CLK falls, 1 mV from threshold (2) | 10 MS/s | | 10.18 | | ns |
-| Supply and reference power (3) | 1 MS/s | 9.09 | | | uW |
-| Supply and reference power (3) | 10 MS/s | 91.8 | | | uW |
+| Supply and reference power, extracted slice | 1 MS/s | 15.7 | | | uW |
+| Supply and reference power, extracted slice | 10 MS/s | 154 | | | uW |
+| Supply and reference power, schematic slice (3) | 1 MS/s | 9.09 | | | uW |
+| Supply and reference power, schematic slice (3) | 10 MS/s | 91.8 | | | uW |
 | Main threshold sigma, worst of 16, 24 seeds (4) | 10 MS/s | 3.47 | | | mV |
 | Interpolated threshold sigma, worst of 15, 24 seeds (4) | 10 MS/s | 2.88 | | | mV |
 | S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | both modes | 0.58 | 0.55 | 0.42 | mV |
