@@ -33,7 +33,7 @@ Unless another run is named, the figures come from the final run of `.ci/run` on
 
 (2) From `signoff sim signoff/latif.toml sample`, `clock` and `power` at each corner on the schematic slice, worst of the two modes.
 
-(3) From `signoff sim signoff/latif.toml resolve --corner slow` with the extracted slice, 0 outputs at the wrong level.
+The resolve run left no output at a wrong level.
 
 The interpolation row is met by the first cut (1.81 mV at tt on the new pair bench) and missed by this cut. Runs at tt that swap one part of the input path at a time point at the wider isolation NMOS that settles the gates, which has about eight times the gate area of the first cut's: with the first-cut switches on the same comparator core the figure is 3.39 mV, and the rejoin time, the dummies and the gate capacitors move it little. They are listed in the design note on the isolation switch and the interpolation.
 
