@@ -5,6 +5,7 @@ LATIF sample: comparator gates after full-scale steps, pedestal and kickback
 
 .param vdd=1.2 vrefp=1.05 vrefn=0.55 fast=1
 .include benches/core_rig.inc
+Vfst fastd 0 {fast*vdd}
 
 * Input sequence
 * Samples 0 to 2 hold 0.55 V, 3 to 5 hold 1.05 V, 6 holds 0.55 V, 7 and 8
