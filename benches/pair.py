@@ -7,7 +7,9 @@
 The thresholds are bisected on latif_array, with the inputs of each pair of
 comparators joined and every pair on its own source, the even pairs in one
 pass and the odd pairs in the next. Each is held to the midpoint of its two
-tap voltages, read when con falls in the conversions of its own pass.
+tap voltages, read when con falls in the conversions of its own pass, and
+its bracket is centred on that midpoint as read in one conversion at the
+nominal threshold.
 
 One conversion of latif_core at each located threshold then refers it to
 VIN. The comparators decide on their gates, so the transfer is read there:
@@ -18,6 +20,7 @@ isolation switches' charge that differs between a floating hold node and a
 driven input, which the split inputs of the array cannot show.
 """
 
+import dataclasses
 import sys
 import time
 
@@ -54,7 +57,8 @@ def main():
 
     # Interpolated thresholds on the array
     groups = passes(corner)
-    with ArrayRig(corner, corner.folder / "pair_array.log", sum(conversions(group, STEPS) for group in groups)) as rig:
+    budget = sum(conversions(group, STEPS) + 1 for group in groups)
+    with ArrayRig(corner, corner.folder / "pair_array.log", budget) as rig:
         for group in groups:
             # Comparators 0 and 15 sit out the odd pass, one LSB above their taps.
             idle = {f"vs{j}": corner.threshold(2 * j + 1) + corner.lsb for j in range(16)}
@@ -71,6 +75,20 @@ def main():
                 readings.append([values[tap] for tap in rig.taps])
                 inputs.append(differential(rig))
                 return decisions
+
+            # The kicks of the comparators hold the taps off their ladder
+            # values by up to a few mV at tt and more at slow, so each bracket
+            # is centred on its two taps as read at the nominal threshold.
+            convert({target.source: target.nominal for target in group})
+            read = rig.at_isolation(rig.taps)
+            centred = []
+            for target in group:
+                j = int(target.name[len("interp"):])
+                middle = (read[rig.taps[j]] + read[rig.taps[j + 1]]) / 2
+                centred.append(dataclasses.replace(target, nominal=middle))
+            group = centred
+            readings.clear()
+            inputs.clear()
 
             located.update(locate(convert, group, STEPS, high=corner.vdd))
             mean = numpy.mean(readings, axis=0)
