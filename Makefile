@@ -3,6 +3,7 @@
 # ============================================================================
 
 PYTHON ?= python3
+SHELL  := /bin/bash
 export TMPDIR ?= /tmp
 
 include Makefile.encoder
@@ -12,6 +13,8 @@ SWEEPS       := sweeps/latif_sweeps.toml
 SWEEP_LOGS   := build/sweeps
 CROSSINGS    := ff_low,ss_bcs,ff_wcs
 CROSS_BENCHES := sample clock resolve convert
+# Two ngspice processes at most, because the cores are shared
+SWEEP_JOBS   := 2
 
 .PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps
 
@@ -34,15 +37,16 @@ signoff: build
 # ----------------------------------------------------------------------------
 
 # Each block's shortest bench at the crossings of the specification's ranges
+# pipefail keeps a failed run failed through tee.
 crossings: build | $(SWEEP_LOGS)
-	signoff sim -j 8 --out $(SWEEP_LOGS)/crossings $(SWEEPS) $(CROSS_BENCHES) --corner $(CROSSINGS) --at fast=1 \
+	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/crossings $(SWEEPS) $(CROSS_BENCHES) --corner $(CROSSINGS) --at fast=1 \
 	    2>&1 | tee $(SWEEP_LOGS)/crossings.log
 
 fast-toggle: build | $(SWEEP_LOGS)
-	signoff sim --out $(SWEEP_LOGS)/fast_toggle $(SWEEPS) fast_toggle --corner tt 2>&1 | tee $(SWEEP_LOGS)/fast_toggle.log
+	set -o pipefail; signoff sim -j 1 --out $(SWEEP_LOGS)/fast_toggle $(SWEEPS) fast_toggle --corner tt 2>&1 | tee $(SWEEP_LOGS)/fast_toggle.log
 
 mismatch-1msps: build | $(SWEEP_LOGS)
-	signoff sim -j 8 --out $(SWEEP_LOGS)/mismatch_1msps $(SWEEPS) mismatch --corner tt --samples 8 --at fast=0 \
+	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/mismatch_1msps $(SWEEPS) mismatch --corner tt --samples 8 --at fast=0 \
 	    2>&1 | tee $(SWEEP_LOGS)/mismatch-1msps.log
 
 $(SWEEP_LOGS):
