@@ -37,9 +37,10 @@ signoff: build
 # ----------------------------------------------------------------------------
 
 # Each block's shortest bench at the crossings of the specification's ranges
-# pipefail keeps a failed run failed through tee.
+# pipefail keeps a failed run failed through tee. The rows set fast=1 where a
+# bench reads it, since the clock deck has no mode input.
 crossings: build | $(SWEEP_LOGS)
-	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/crossings $(SWEEPS) $(CROSS_BENCHES) --corner $(CROSSINGS) --at fast=1 \
+	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/crossings $(SWEEPS) $(CROSS_BENCHES) --corner $(CROSSINGS) \
 	    2>&1 | tee $(SWEEP_LOGS)/crossings.log
 
 fast-toggle: build | $(SWEEP_LOGS)
