@@ -47,16 +47,87 @@ Each resolve run made 28 conversions in about 400 to 440 CPU seconds.
 
 The pedestal misses at 1.05 V, where VDD is 1.08 V at both ff_low and ss_bcs. The waveforms of a copy of the ff_low sample deck (sample 5, 1.05 V) show where it arises. Hold lies 0.10 mV above its input before ph1e falls and 0.16 mV below it before ph1 falls, so the bottom-plate switch and its dummy leave little. The fall of ph1 and the rise of ph1b then pull hold 1.9 mV lower while the bottom plate floats (the bottom plate itself moves by -2.5 mV), and -0.82 mV remains on hold once ph1e rises again and grounds the bottom plate. Gate gp of comparator 0 follows hold within 0.02 mV when d3 falls, so the isolation switches take no part.
 
-The same deck with ff devices at 85 C gave -0.75 mV at 1.08 V with typical passives and -0.20 mV at 1.32 V with bcs passives. The supply sets the miss, and the bcs C_H adds about 0.1 mV to it. At 1.05 V and VDD = 1.08 V the top-plate NMOS (Xswn) and its hold-side dummy (Xdmn) have 0.03 V of gate drive and hold no channel, so the charge at the ph1 edge is that of the PMOS switch (Xswp) against the PMOS dummies (Xdmp, Xdmp2), together with the overlap charge of all four, which scales with VDD. The dummy widths of latif_sample were fitted at tt, slow and fast only, and fast has VDD = 1.32 V. A separate run that isolates each device's share was not made.
+The same deck with ff devices at 85 C gave -0.75 mV at 1.08 V with typical passives and -0.20 mV at 1.32 V with bcs passives. The supply sets the miss, and the bcs C_H adds about 0.1 mV to it. Two more copies of each deck held the gate of one kind of hold-side dummy at its off level, so that the dummy no longer switches. The share of each device in the pedestal at 1.05 V follows from the differences, and is given below for ff devices at 85 C with bcs passives. The main switches' share is what remains, with the 0.16 mV already on hold before ph1 falls.
+
+| Devices | VDD = 1.08 V | VDD = 1.32 V | Unit |
+|---|---|---|---|
+| NMOS dummy Xdmn | +2.28 | +3.59 | mV |
+| PMOS dummies Xdmp and Xdmp2 | -11.34 | -11.61 | mV |
+| Main switches Xswn and Xswp | +8.24 | +7.82 | mV |
+| Pedestal | -0.82 | -0.20 | mV |
+
+The shift of the pedestal between the two supplies (-0.62 mV) comes from Xdmn, whose share falls by 1.31 mV, against +0.42 mV from the main switches and +0.27 mV from the PMOS dummies. At 1.05 V and VDD = 1.08 V the gate drive of Xdmn is 0.03 V, so it holds almost no channel and acts only through the capacitance of its gate, whose swing is VDD. The PMOS dummies' channel is set by the hold voltage, not by VDD. The dummy widths of latif_sample were fitted at tt, slow and fast, and only slow has VDD = 1.08 V, where the ss devices keep the pedestal at 1.05 V smaller (-0.50 mV at ss_bcs).
 
 ### 2.2 Convert at ff_wcs
 
 The staircase at ff_wcs meets its row at exactly 1 LSB, but 20 of the 32 codes read one low (codes 2, 4 and 6 to 23), against none at ff_low and ss_bcs. A copy of the deck that saved the codes, the hold node, the taps and the gates of comparators 10 to 13 shows the cause. The hold node is within 0.08 mV of the staircase when CLK falls, and each gate follows its own input within 0.1 mV before con falls, but the taps have not recovered from the reset. The gates rejoin the taps low after each decision (tap 11 is 33 mV low when CLK rises), and when ckc falls the reset lifts the tail nodes and with them the connected gates, which kick the taps up (tap 11 peaks at +232 mV, 2.5 ns after the CLK rise). The rhigh ladder at wcs does not bring them back within the track phase.
 
-The tap offsets from nominal at the CLK falling edge of sample 25 (code 23) are given below. They bow across the ladder, change by less than 0.7 mV from code 4 to code 29, and are about 1.5 mV smaller when con falls 3.5 ns later.
+The tap offsets from nominal at the CLK falling edge of sample 25 (code 23) are given below. They bow across the ladder, change by less than 0.7 mV from code 4 to code 29, and fall by about 1.5 mV more before con falls.
 
 | Tap | 0 | 2 | 4 | 6 | 7 | 8 | 10 | 11 | 12 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Offset, mV | 1.6 | 6.7 | 10.7 | 13.1 | 13.5 | 13.4 | 11.7 | 10.1 | 8.2 | 3.5 | 1.0 |
 
-An offset of more than about 7 mV at the tap, less the pedestal and gate injection of its comparator, puts a threshold past the 7.8 mV from a code centre, so the middle of the span reads one low. Codes 2 and 4 read low at the bottom, where the taps are 1.6 to 6.5 mV high and the interpolated thresholds 0 and 1 carry the known offset of the isolation switch. The cause is the tap recovery of latif_ladder with wcs rhigh after the reset kick from latif_strongarm's gates, not the sample-and-hold.
+When con falls 3.9 ns after the CLK edge, taps 3 to 11 still lie 7.1 to 11.1 mV high. That is about the 7.8 mV from a code centre to the threshold below it, so the middle of the span reads one low. Codes 2 and 4 read low at the bottom, where the taps are 1.6 to 6.5 mV high and the interpolated thresholds 0 and 1 carry the known offset of the isolation switch. The cause is the tap recovery of latif_ladder with wcs rhigh after the reset kick from latif_strongarm's gates, not the sample-and-hold.
+
+## 3. FAST toggle
+
+The staircase deck benches/fast_toggle.sp ran at tt on latif_core and the encoder with a 1 MHz clock, from `make fast-toggle`, which runs `signoff sim -j 1 --out build/sweeps/fast_toggle sweeps/latif_sweeps.toml fast_toggle --corner tt`. FAST rises 25 ns before the sampling edge of sample 8, falls 25 ns before that of sample 16 and rises again 25 ns after that of sample 22. The first code sampled after each change (samples 8, 16 and 23) is left out of the figure. The run took 8 minutes.
+
+The figures of the run are given below. Both meet the 1 LSB of the row.
+
+| Figure | Value | Unit |
+|---|---|---|
+| fast_toggle.code_error_lsb, first code after each change left out | 0 | LSB |
+| fast_toggle.any_code_error_lsb, every code | 0 | LSB |
+
+A copy of the deck that saved FAST, the codes and five taps confirms the three edges (8.476, 16.476 and 22.526 us) and codes 0 to 26 read in order. Codes 27 to 31 are not visited in the deck's 30 periods. The tap offsets from nominal at the sampling edges are listed below. The change of FAST moves the taps of the masked samples by up to 14 mV, more than the 7.8 mV from a code centre to its threshold, and the taps are back within 0.1 mV of their steady values one period later. The third change comes after the decisions of sample 22 and leaves sample 23 undisturbed.
+
+| Tap | FAST low, steady | Sample 8 (FAST rose) | FAST high, steady | Sample 16 (FAST fell) | Unit |
+|---|---|---|---|---|---|
+| 0 | +0.33 | -1.24 | +0.25 | -3.36 | mV |
+| 1 | +0.92 | -4.15 | +0.21 | -9.77 | mV |
+| 7 | +2.96 | -14.19 | -0.05 | -7.42 | mV |
+| 14 | +0.83 | -4.24 | -0.38 | +10.05 | mV |
+| 15 | +0.26 | -1.75 | -0.42 | +3.60 | mV |
+
+Note that with FAST low the middle taps lie about 3 mV above nominal at the sampling edge at tt, because the main ladder alone does not recover from the reset kick within 1 us. This matches the mean offsets of +2.2 to +3.2 mV of main thresholds 6 to 14 in section 4.
+
+## 4. Mismatch at 1 MS/s
+
+The mismatch bench ran on 8 seeds (seeds 1 to 8) at tt with FAST low, from `make mismatch-1msps`, which runs `signoff sim -j 2 --out build/sweeps/mismatch_1msps sweeps/latif_sweeps.toml mismatch --corner tt --samples 8 --at fast=0`. The models are the kit's mismatch sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch). Every seed located all 31 thresholds in 30 conversions of latif_array, in 382 to 458 CPU seconds.
+
+The table gives, for each threshold, the sample standard deviation over the 8 seeds (ddof = 1) of its printed offset from nominal (main_XX_mv, interp_XX_mv), the mean of those offsets and the largest single offset. Every sigma meets the 4 mV of its row.
+
+| Index | Main sigma | Main mean | Main largest | Interpolated sigma | Interpolated mean | Interpolated largest |
+|---|---|---|---|---|---|---|
+| 0 | 1.90 | -0.55 | -3.17 | 1.65 | +5.07 | +7.81 |
+| 1 | 1.33 | -0.06 | -2.69 | 1.60 | +2.84 | +5.62 |
+| 2 | 1.71 | -0.98 | -4.15 | 1.91 | +3.08 | +5.86 |
+| 3 | 2.50 | +0.43 | -4.15 | 2.63 | +4.00 | +6.84 |
+| 4 | 2.76 | +1.83 | +6.59 | 1.01 | +1.31 | +2.44 |
+| 5 | 2.49 | -0.06 | +4.15 | 1.81 | +0.34 | +2.93 |
+| 6 | 2.60 | +2.44 | +8.06 | 2.33 | +2.59 | +7.57 |
+| 7 | 1.82 | +2.62 | +4.64 | 2.68 | +1.83 | +5.37 |
+| 8 | 3.09 | +1.40 | -4.64 | 3.36 | +1.16 | -6.10 |
+| 9 | 2.36 | +2.01 | +5.13 | 2.34 | +0.43 | +3.91 |
+| 10 | 2.65 | +3.23 | +6.59 | 2.30 | +2.62 | +7.08 |
+| 11 | 3.07 | +2.50 | +6.10 | 2.23 | +1.83 | +4.64 |
+| 12 | 1.89 | +3.23 | +6.59 | 1.48 | +2.44 | +3.91 |
+| 13 | 3.53 | +2.75 | +8.54 | 1.99 | +1.50 | +4.39 |
+| 14 | 3.56 | +2.20 | +8.54 | 2.58 | +1.31 | +3.91 |
+| 15 | 3.31 | +1.16 | +6.10 | | | |
+
+All figures are in mV. The worst main sigma is 3.56 mV (threshold 14) and the worst interpolated sigma is 3.36 mV (threshold 8), against 3.47 and 2.88 mV in fast mode on 24 seeds with the extracted slice (section 4 of the datasheet). The largest single offsets are +8.54 mV at main thresholds 13 (seed 6) and 14 (seed 4) and +7.81 mV at interpolated threshold 0 (seed 5). The interpolated thresholds 0 to 3 sit 2.8 to 5.1 mV high on average, which is the systematic offset of the isolation switch and not mismatch. The bench's cells are 0.49 mV, which adds about 0.14 mV rms to each offset. With 8 seeds the sample sigma itself spreads by about 27 % (one sigma), so the upper main figures meet the 4 mV limit as measured but do not show that the true sigma lies below it.
+
+## 5. Runs not made
+
+The following were not run, and no figure in this record stands for them.
+
+- The crossings at 1 MS/s, and the crossings with the extracted latif_slice and latif_tcomp, since the sweeps configuration holds no layout.
+- The jump, pair, power and slice benches at the crossings, which are not the shortest bench of their block.
+- The device shares of section 2.1 at ss_bcs, and at 0.55 and 0.80 V.
+- The convert deck at the fast corner (typical passives) with the taps saved, to set the wcs ladder against the typical one.
+- The 1 MS/s mismatch run at the slow and fast corners.
+
+The first `make crossings` stopped with a configuration error, because `--at fast=1` was set on the clock deck, which has no fast parameter. The target now takes fast=1 from the rows, and the figures above are from the second run.
