@@ -68,7 +68,7 @@ The tap offsets from nominal at the CLK falling edge of sample 25 (code 23) are 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Offset, mV | 1.6 | 6.7 | 10.7 | 13.1 | 13.5 | 13.4 | 11.7 | 10.1 | 8.2 | 3.5 | 1.0 |
 
-When con falls 3.9 ns after the CLK edge, taps 3 to 11 still lie 7.1 to 11.1 mV high. That is about the 7.8 mV from a code centre to the threshold below it, so the middle of the span reads one low. Codes 2 and 4 read low at the bottom, where the taps are 1.6 to 6.5 mV high and the interpolated thresholds 0 and 1 carry the known offset of the isolation switch. The cause is the tap recovery of latif_ladder with wcs rhigh after the reset kick from latif_strongarm's gates, not the sample-and-hold.
+When con falls 3.9 ns after the CLK edge, taps 3 to 11 still lie 7.1 to 11.1 mV high. That is about the 7.8 mV from a code centre to the threshold below it, so the middle of the span reads one low. Codes 2 and 4 read low at the bottom, where the taps are 1.6 to 6.5 mV high and the interpolated thresholds 0 and 1 carry the known offset of the isolation switch. The same copy with typical passives (ff, 1.32 V, 85 C, the fast corner of signoff/latif.toml on the schematic) left the taps at most 5.5 mV high when con falls (tap 7) and read only code 2 one low. The cause is therefore the tap recovery of latif_ladder with wcs rhigh and cap_cmim, which roughly doubles the residue of the reset kick from latif_strongarm's gates, and not the sample-and-hold.
 
 ## 3. FAST toggle
 
@@ -127,7 +127,7 @@ The following were not run, and no figure in this record stands for them.
 - The crossings at 1 MS/s, and the crossings with the extracted latif_slice and latif_tcomp, since the sweeps configuration holds no layout.
 - The jump, pair, power and slice benches at the crossings, which are not the shortest bench of their block.
 - The device shares of section 2.1 at ss_bcs, and at 0.55 and 0.80 V.
-- The convert deck at the fast corner (typical passives) with the taps saved, to set the wcs ladder against the typical one.
+- The convert deck at ff_wcs at 1 MS/s, and at ss with wcs passives.
 - The 1 MS/s mismatch run at the slow and fast corners.
 
 The first `make crossings` stopped with a configuration error, because `--at fast=1` was set on the clock deck, which has no fast parameter. The target now takes fast=1 from the rows, and the figures above are from the second run.
