@@ -68,7 +68,7 @@ The tap offsets from nominal at the CLK falling edge of sample 25 (code 23) are 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Offset, mV | 1.6 | 6.7 | 10.7 | 13.1 | 13.5 | 13.4 | 11.7 | 10.1 | 8.2 | 3.5 | 1.0 |
 
-When con falls 3.9 ns after the CLK edge, taps 3 to 11 still lie 7.1 to 11.1 mV high. That is about the 7.8 mV from a code centre to the threshold below it, so the middle of the span reads one low. Codes 2 and 4 read low at the bottom, where the taps are 1.6 to 6.5 mV high and the interpolated thresholds 0 and 1 carry the known offset of the isolation switch. The same copy with typical passives (ff, 1.32 V, 85 C, the fast corner of signoff/latif.toml on the schematic) left the taps at most 5.5 mV high when con falls (tap 7) and read only code 2 one low. The cause is therefore the tap recovery of latif_ladder with wcs rhigh and cap_cmim, which roughly doubles the residue of the reset kick from latif_strongarm's gates, and not the sample-and-hold.
+When con falls 3.9 ns after the CLK edge, taps 3 to 11 still lie 7.1 to 11.1 mV high. Most of them exceed the 7.8 mV from a code centre to the threshold below it, so the middle of the span reads one low. Codes 2 and 4 read low at the bottom, where the taps are 1.6 to 6.5 mV high and the interpolated thresholds 0 and 1 carry the known offset of the isolation switch. The same copy with typical passives (ff, 1.32 V, 85 C, the fast corner of signoff/latif.toml on the schematic) left the taps at most 5.5 mV high when con falls (tap 7) and read only code 2 one low. The cause is therefore the tap recovery of latif_ladder with wcs rhigh and cap_cmim, which roughly doubles the residue of the reset kick from latif_strongarm's gates, and not the sample-and-hold.
 
 ## 3. FAST toggle
 
@@ -91,7 +91,7 @@ A copy of the deck that saved FAST, the codes and five taps confirms the three e
 | 14 | +0.83 | -4.24 | -0.38 | +10.05 | mV |
 | 15 | +0.26 | -1.75 | -0.42 | +3.60 | mV |
 
-Note that with FAST low the middle taps lie about 3 mV above nominal at the sampling edge at tt, because the main ladder alone does not recover from the reset kick within 1 us. This matches the mean offsets of +2.2 to +3.2 mV of main thresholds 6 to 14 in section 4.
+Note that with FAST low the middle taps lie about 3 mV above nominal at the sampling edge at tt, because the main ladder alone does not recover from the reset kick within 1 us. This may account for the mean offsets of +2.2 to +3.2 mV of main thresholds 6 to 14 in section 4, but the taps of the mismatch bench were not read.
 
 ## 4. Mismatch at 1 MS/s
 
@@ -118,7 +118,7 @@ The table gives, for each threshold, the sample standard deviation over the 8 se
 | 14 | 3.56 | +2.20 | +8.54 | 2.58 | +1.31 | +3.91 |
 | 15 | 3.31 | +1.16 | +6.10 | | | |
 
-All figures are in mV. The worst main sigma is 3.56 mV (threshold 14) and the worst interpolated sigma is 3.36 mV (threshold 8), against 3.47 and 2.88 mV in fast mode on 24 seeds with the extracted slice (section 4 of the datasheet). The largest single offsets are +8.54 mV at main thresholds 13 (seed 6) and 14 (seed 4) and +7.81 mV at interpolated threshold 0 (seed 5). The interpolated thresholds 0 to 3 sit 2.8 to 5.1 mV high on average, which is the systematic offset of the isolation switch and not mismatch. The bench's cells are 0.49 mV, which adds about 0.14 mV rms to each offset. With 8 seeds the sample sigma itself spreads by about 27 % (one sigma), so the upper main figures meet the 4 mV limit as measured but do not show that the true sigma lies below it.
+All figures are in mV. The worst main sigma is 3.56 mV (threshold 14) and the worst interpolated sigma is 3.36 mV (threshold 8), against 3.47 and 2.88 mV in fast mode on 24 seeds with the extracted slice (section 4 of the datasheet). The largest single offsets are +8.54 mV at main thresholds 13 (seed 6) and 14 (seed 4) and +7.81 mV at interpolated threshold 0 (seed 5). The interpolated thresholds 0 to 3 sit 2.8 to 5.1 mV high on average, which is the known systematic offset of the bottom pairs and not mismatch. The bench's cells are 0.49 mV, which adds about 0.14 mV rms to each offset. With 8 seeds the sample sigma itself spreads by about 27 % (one sigma), so the upper main figures meet the 4 mV limit as measured but do not show that the true sigma lies below it.
 
 ## 5. Runs not made
 
