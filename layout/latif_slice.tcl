@@ -32,6 +32,7 @@ set size(gate_cap)    {6.3  6.3}
 # two comparators, with its ground rail on theirs.
 set nmos_top     5.6
 set track_pitch  0.6
+set track_half   0.1
 set gap          1.2
 set tcomp_half   2.9
 set tcomp_lift   1.65
@@ -54,8 +55,8 @@ proc vline {layer x y1 y2} {
     rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
-proc hline {layer y x1 x2} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]
+proc hline {layer y x1 x2 {half 0.15}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
 # Via stacks; the Metal2 and Metal3 pads are long enough for the minimum area
@@ -314,31 +315,48 @@ set left_rail [expr {0.3 - $half_width}]
 set left_cap  [expr {0.9 - $half_width}]
 
 # Tracks run in a fixed order, so that every stub crosses the same tracks
-# as its mirror image. A net that stays in one half shares its slot with
-# its mirror net in the other half; every other track runs the full width.
+# as its mirror image. Nets that stay in the comparator run only between
+# their outermost terminals, and each span is widened to the mirror image
+# of its partner's, so that both halves stay mirror images. A net that stays
+# in one half shares its slot with its mirror net in the other half. The
+# shields and the nets shared with the other comparator run the full width.
 # The gates, the drains of the pair, the latch outputs and the inputs sit
 # between ground shields, because an isolated gate takes any unequal
 # coupling as offset, and a clock edge beside an input at the instant the
-# gates are isolated would be sampled with it.
-set order {vss {gp} {gm} vss_1 {xp} {xm} vss_2 {outn} {outp} vss_3 {inp inm}
-           vss_4 tail foot ckc vt con conb {th thb} {rna rnb} rdy vdd}
+# gates are isolated would be sampled with it. The tail and footer nodes
+# have the most NMOS terminals, so they take the lowest tracks, and the
+# clocks and vdd the highest, beside the PMOS row. vt is quiet, so it keeps
+# con and conb apart.
+set order {tail foot {rna rnb} vss {gp} {gm} vss_1 {xp} {xm} vss_2 {outn} {outp} vss_3 {inp inm} vss_4 {th thb} con - vt - conb - rdy - ckc}
 set shields {vss vss_1 vss_2 vss_3 vss_4}
+set shared {vss ckc con conb vt rdy}
 foreach terminal $terminals {
     lassign $terminal net x
+    if {$net in {vdd vss}} continue
     if {$net ni [concat {*}$order]} { error "no track for $net" }
-    if {![info exists reach($net)]} { set reach($net) $x }
-    set reach($net) [expr {max($reach($net), $x)}]
+    lappend reach($net) $x
+}
+lappend reach(gp) [expr {-$cap_via}]
+lappend reach(gm) $cap_via
+foreach net [array names reach] {
+    set xs [concat $reach($net) [lmap x $reach([mirror_net $net]) {expr {-$x}}]]
+    if {$net in $shared} { lappend xs -$half_width $half_width }
+    set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 set slot 0
 foreach entry $order {
     lassign $entry left right
+    if {$left eq "-"} {
+        incr slot
+        continue
+    }
     set track($left) $slot
-    set span($left) [list [expr {-$half_width}] $half_width]
+    if {$left in $shields} {
+        set span($left) [list [expr {-$half_width}] $half_width]
+    }
     if {$right ne ""} {
-        if {$reach($left) > -0.6} { error "$left reaches the axis" }
+        if {[lindex $span($left) 1] > -0.6} { error "$left reaches the axis" }
         set track($right) $slot
-        set span($left) [list [expr {-$half_width}] $reach($left)]
-        set span($right) [list [expr {-$reach($left)}] $half_width]
     }
     incr slot
 }
@@ -348,6 +366,11 @@ proc track_y {net} {
     expr {$nmos_top + 0.95 + $track($net) * $track_pitch}
 }
 set pmos_bottom [expr {$nmos_top + 0.95 + ($slot - 1) * $track_pitch + 1.4}]
+set pmos_width 0
+foreach entry $pmos_left {
+    set pmos_width [expr {max($pmos_width, [lindex [sized [lindex $entry 0]] 0])}]
+}
+set top [expr {$pmos_bottom + $pmos_width + 0.6}]
 
 # ----------------------------------------------------------------------------
 # Comparator drawing
@@ -365,14 +388,23 @@ cellname delete latif_strongarm_build
 # Tracks on Metal3
 foreach net [array names span] {
     lassign $span($net) lo hi
-    hline metal3 [track_y $net] [expr {$lo - 0.15}] [expr {$hi + 0.15}]
+    hline metal3 [track_y $net] [expr {$lo - 0.15}] [expr {$hi + 0.15}] $track_half
 }
 
 # NMOS terminals up on Metal2, PMOS terminals down on Metal4. A stub of a
 # mirrored net runs on to its partner's track, so that both stubs of a pair
-# pass the same neighbours over the same length.
+# pass the same neighbours over the same length. The sources on vdd and vss
+# run to their supply rails on Metal1 instead.
 foreach terminal $terminals {
     lassign $terminal net x row kind
+    if {$net eq "vdd"} {
+        rect metal1 [expr {$x - 0.1}] [expr {$pmos_bottom + 0.1}] [expr {$x + 0.1}] [expr {$top + 0.25}]
+        continue
+    }
+    if {$net eq "vss"} {
+        rect metal1 [expr {$x - 0.1}] 0.25 [expr {$x + 0.1}] [expr {$nmos_top - 0.1}]
+        continue
+    }
     set y [track_y $net]
     set partner [track_y [mirror_net $net]]
     if {$row eq "n"} {
@@ -408,19 +440,11 @@ foreach net $shields {
 }
 
 # Well, well tap and supply rail; the nSD keeps 0.24 um inside the well
-set pmos_width 0
-foreach entry $pmos_left {
-    set pmos_width [expr {max($pmos_width, [lindex [sized [lindex $entry 0]] 0])}]
-}
-set top [expr {$pmos_bottom + $pmos_width + 0.6}]
 set well [expr {$pmos_edge + 0.3}]
 rect nwell -$well [expr {$pmos_bottom - 0.4}] $well [expr {$top + 0.71}]
 rect nsd [expr {0.25 - $well}] [expr {$top + 0.1}] [expr {$well - 0.25}] [expr {$top + 0.4}]
 rect nsc [expr {0.35 - $well}] [expr {$top + 0.17}] [expr {$well - 0.35}] [expr {$top + 0.33}]
 rect metal1 -$half_width $top $half_width [expr {$top + 0.5}]
-stack $left_rail [expr {$top + 0.25}] 1 4 -1
-vline metal4 $left_rail [expr {$top + 0.4}] [expr {[track_y vdd] - 0.15}]
-square via3 $left_rail [track_y vdd] 0.1
 
 # ----------------------------------------------------------------------------
 # Gate capacitors
@@ -469,24 +493,24 @@ getcell latif_strongarm h child 0 0 parent ${axis}um 0um
 getcell latif_tcomp child 0 0 parent 0um ${tcomp_lift}um
 
 # Shared nets across the gap
-foreach net {ckc con conb vt vdd vss} {
-    hline metal3 [track_y $net] -$inner $inner
+foreach net {ckc con conb vt vss} {
+    hline metal3 [track_y $net] -$inner $inner $track_half
 }
 rect metal1 -$inner 0 $inner 0.5
+rect metal1 -$inner $top $inner [expr {$top + 0.5}]
 
-# Supply of the time comparator from the vdd track
+# Supply of the time comparator from the supply rail
 set tcomp_vdd [expr {$tcomp_lift + 5.31}]
 square via1 0 $tcomp_vdd 0.1
-vline metal2 0 [expr {min($tcomp_vdd, [track_y vdd]) - 0.15}] \
-    [expr {max($tcomp_vdd, [track_y vdd]) + 0.15}]
-square via2 0 [track_y vdd] 0.1
+vline metal2 0 [expr {$tcomp_vdd - 0.15}] [expr {$top + 0.4}]
+square via1 0 [expr {$top + 0.25}] 0.1
 
 # Ready wires, mirrored
 set pin_y [expr {$tcomp_lift + 1.1}]
 set drop [expr {$tcomp_half + 0.5}]
 foreach side {-1 1} {
     set xd [expr {$side * $drop}]
-    hline metal3 [track_y rdy] [expr {$side * $inner}] [expr {$xd - $side * 0.15}]
+    hline metal3 [track_y rdy] [expr {$side * $inner}] [expr {$xd - $side * 0.15}] $track_half
     square via3 $xd [track_y rdy] 0.1
     vline metal4 $xd [expr {$pin_y - 0.15}] [expr {[track_y rdy] + 0.15}]
     square via3 $xd $pin_y 0.1
@@ -520,7 +544,8 @@ foreach {side suffix} {-1 a 1 b} {
     pin th$suffix   metal3 [middle th $side] [track_y th]
     pin rdy$suffix  metal3 [expr {$side * ($drop + $inner) / 2.0}] [track_y rdy]
 }
-foreach net {ckc con conb vt vdd vss} {
+pin vdd metal1 [expr {$tcomp_half / 2.0}] [expr {$top + 0.25}]
+foreach net {ckc con conb vt vss} {
     pin $net metal3 [expr {$tcomp_half / 2.0}] [track_y $net]
 }
 pin tc metal3 -2.255 [expr {$tcomp_lift + 2.55}]
