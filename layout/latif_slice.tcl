@@ -319,7 +319,10 @@ set left_cap  [expr {0.9 - $half_width}]
 # their outermost terminals, and each span is widened to the mirror image
 # of its partner's, so that both halves stay mirror images. A net that stays
 # in one half shares its slot with its mirror net in the other half. The
-# shields and the nets shared with the other comparator run the full width.
+# shields run the full width. The nets shared with the other comparator run
+# on to the inner edge. They lie above every gate, drain and output track,
+# and beyond the capacitor vias no stub crosses them, so their one-sided
+# ends couple to no mirrored net.
 # The gates, the drains of the pair, the latch outputs and the inputs sit
 # between ground shields, because an isolated gate takes any unequal
 # coupling as offset, and a clock edge beside an input at the instant the
@@ -329,7 +332,7 @@ set left_cap  [expr {0.9 - $half_width}]
 # con and conb apart.
 set order {tail foot {rna rnb} vss {gp} {gm} vss_1 {xp} {xm} vss_2 {outn} {outp} vss_3 {inp inm} vss_4 {th thb} con - vt - conb - rdy - ckc}
 set shields {vss vss_1 vss_2 vss_3 vss_4}
-set shared {vss ckc con conb vt rdy}
+set shared {ckc con conb vt rdy}
 foreach terminal $terminals {
     lassign $terminal net x
     if {$net in {vdd vss}} continue
@@ -340,8 +343,10 @@ lappend reach(gp) [expr {-$cap_via}]
 lappend reach(gm) $cap_via
 foreach net [array names reach] {
     set xs [concat $reach($net) [lmap x $reach([mirror_net $net]) {expr {-$x}}]]
-    if {$net in $shared} { lappend xs -$half_width $half_width }
     set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    if {$net in $shared} {
+        set span($net) [list [expr {min([lindex $span($net) 0], -$cap_via - 0.3)}] $half_width]
+    }
 }
 set slot 0
 foreach entry $order {
