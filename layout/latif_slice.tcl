@@ -315,23 +315,28 @@ set left_rail [expr {0.3 - $half_width}]
 set left_cap  [expr {0.9 - $half_width}]
 
 # Tracks run in a fixed order, so that every stub crosses the same tracks
-# as its mirror image. Nets that stay in the comparator run only between
-# their outermost terminals, and each span is widened to the mirror image
-# of its partner's, so that both halves stay mirror images. A net that stays
-# in one half shares its slot with its mirror net in the other half. The
-# shields run the full width. The nets shared with the other comparator run
-# on to the inner edge. They lie above every gate, drain and output track,
-# and beyond the capacitor vias no stub crosses them, so their one-sided
-# ends couple to no mirrored net.
+# as its mirror image. A net that stays in the comparator runs only between
+# its outermost terminals, widened to the mirror image of its partner's
+# span, so that both halves stay mirror images. A net that stays in one half
+# shares its slot with its mirror net in the other half. The shields run the
+# full width. The nets shared with the other comparator run on to the inner
+# edge, and stop on the outer side beyond the capacitor vias. They lie above
+# every gate, drain and output track, and no stub crosses them out there, so
+# their one-sided ends couple to no mirrored net.
+#
 # The gates, the drains of the pair, the latch outputs and the inputs sit
 # between ground shields, because an isolated gate takes any unequal
 # coupling as offset, and a clock edge beside an input at the instant the
-# gates are isolated would be sampled with it. The tail and footer nodes
-# have the most NMOS terminals, so they take the lowest tracks, and the
-# clocks and vdd the highest, beside the PMOS row. vt is quiet, so it keeps
-# con and conb apart.
-set order {tail foot {rna rnb} vss {gp} {gm} vss_1 {xp} {xm} vss_2 {outn} {outp} vss_3 {inp inm} vss_4 {th thb} con - vt - conb - rdy - ckc}
-set shields {vss vss_1 vss_2 vss_3 vss_4}
+# gates are isolated would be sampled with it. The gates take the lowest
+# tracks: the pair is common-centroid rather than mirrored, so a gm contact
+# sits nearer an xp stripe than any gp contact to an xm stripe, and long
+# gate stubs beside the drain stubs couple the two gates unequally. The tail
+# and footer nodes come next, the clocks last, beside the PMOS row. Empty
+# slots and the quiet vt keep the shared clocks apart, since each of them
+# runs the width of the slice.
+set order {vss {gp} {gm} vss_1 tail foot {rna rnb} vss_2 {xp} {xm} vss_3 {outn} {outp}
+           vss_4 {inp inm} vss_5 {th thb} con - vt - conb - rdy - ckc}
+set shields [lsearch -all -inline -glob $order vss*]
 set shared {ckc con conb vt rdy}
 foreach terminal $terminals {
     lassign $terminal net x
