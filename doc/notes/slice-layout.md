@@ -52,7 +52,7 @@ The planted fault (tests/faults/rdyb_along_b.patch) loads rdyb with a Metal2 wir
 
 - A net that stays in the comparator runs from its leftmost to its rightmost terminal, widened to the mirror image of its partner's span (gp and gm, xp and xm, outn and outp, inp and inm, th and thb, rna and rnb), and tail and foot run symmetrically about the axis.
 - The nets shared with the other comparator (ckc, con, conb, vt, rdy) run to the inner edge and stop on the outer side just beyond the capacitor vias. They take the top tracks, so no stub of a mirrored net crosses their one-sided ends.
-- Tracks are 0.2 um wide at 0.6 um pitch. Wider pitches were tried and gave at most 1% less (0.7 um) and more at 1.0 um, because the longer stubs outweigh the weaker coupling.
+- Tracks are 0.2 um wide at 0.6 um pitch. A 0.5 um pitch breaks a kit rule, and 0.7 um saves under 1% once the shared tracks have empty slots between them, for 7% more area, because the longer stubs outweigh the weaker coupling.
 - The order from the NMOS row up is vss, gp, gm, vss, tail, foot, rna/rnb, vss, xp, xm, vss, outn, outp, vss, inp/inm, vss, th/thb, con, vt, conb, rdy and ckc, with an empty slot between each of the last five. The gates take the lowest tracks because the input pair is common-centroid rather than mirrored: a gm contact sits nearer an xp stripe than any gp contact to an xm stripe, and with the gates four tracks up, the longer gate stubs beside the drain stubs gave 0.29 fF from gm to xp against 0.06 fF from gp to xm.
 - The vss and vdd sources reach their rails on Metal1, so vdd has no track, and the time comparator takes its supply from the extended supply rail.
 
@@ -87,7 +87,7 @@ The power is from `signoff sim signoff/latif.toml power --corner tt --at fast=1`
 | 10 MS/s, total | 154.2 | 131.2 | 129.5 | 120 |
 | 10 MS/s, VDD, VREFP, VREFN | 124.1, 17.0, 13.1 | 101.8, 17.2, 12.2 | 100.2, 17.1, 12.3 | |
 
-The 10 MS/s row still misses. The three runs give about 0.11 uW at 10 MS/s for each fF of slice wiring and about 89 uW with none, so the row needs the wiring at or below about 270 fF, and about 185 fF for 110 uW. VREFP and VREFN hardly move with the wiring. The channel alone will not give that much more. The NMOS row is 47.5 um wide against 23 um for the PMOS row, and every shared and shield track spans it, so the next step is a narrower comparator with its small NMOS devices in a second row. latif_clock was left as it is: the clock bench at tt (`signoff sim signoff/latif.toml clock --corner tt`) gives 17.2 uW at 10 MS/s for the clock and the switch drivers, nearly all of it the charge of their loads.
+The 10 MS/s row still misses. The three runs give about 0.11 uW at 10 MS/s for each fF of slice wiring and about 90 uW with none, so the row needs the wiring at or below about 270 fF, and about 180 fF for 110 uW. VREFP and VREFN hardly move with the wiring. The channel alone will not give that much more. The NMOS row is 47.5 um wide against 23 um for the PMOS row, and every shared and shield track spans it, so the next step is a narrower comparator with its small NMOS devices in a second row. latif_clock was left as it is: the clock bench at tt (`signoff sim signoff/latif.toml clock --corner tt`) gives 17.2 uW at 10 MS/s for the clock and the switch drivers, nearly all of it the charge of their loads.
 
 ## 7. Interpolation after the wiring change
 
@@ -101,7 +101,7 @@ The slice_interpolation figures of the final drawing are from `signoff run signo
 
 The worst figure improves at tt (1.78 to 0.72 mV), stays within one cell of the bisection at slow (4.47 to 4.53 mV) and gets worse at fast (2.16 to 3.03 mV), so the row now also misses at fast. The planted fault moves the thresholds by -1.4 to -5.6 mV at every corner.
 
-**Failure.** Symmetric loads move the figure by more than 1 mV in either direction. With every other part of the drawing the same, the track order alone gave worst figures of 0.7 to 2.7 mV at tt, 3.7 to 4.7 mV at slow and 2.2 to 4.8 mV at fast over eight orders. Capacitors added to the extracted netlist of the final drawing in a throw-away copy of the fast deck moved position 0 from -3.03 mV to -1.53 mV with 17 fF on each tail node, to -5.03 mV with 9 fF on each ready wire, and to -5.16 mV with 8 fF on each latch output and 12 fF on each pair drain. With 5 fF on each gate, position 7 went from +0.66 to -4.03 mV. In one of the orders (inputs on the fourth track), tc at position 7 at fast changed its decision five times between -4 and +4 mV of input, while the arrival times of rdya and rdyb moved steadily from +27 to -30 ps, so the bisection settled on one of several crossings. In the final drawing tc is monotonic at both positions at fast, in 1 mV steps from -8 to +8 mV.
+**Failure.** Symmetric loads move the figure by more than 1 mV in either direction. With every other part of the drawing the same, the track order alone gave worst figures of 0.2 to 2.7 mV at tt, 3.7 to 4.7 mV at slow and 3.0 to 4.8 mV at fast over eight orders. Capacitors added to the extracted netlist of the final drawing in a throw-away copy of the fast deck moved position 0 from -3.03 mV to -1.53 mV with 17 fF on each tail node, to -5.03 mV with 9 fF on each ready wire, and to -5.16 mV with 8 fF on each latch output and 12 fF on each pair drain. With 5 fF on each gate, position 7 went from +0.66 to -4.03 mV. In one of the orders (inputs on the track just above the gates), tc at position 7 at fast changed its decision five times between -4 and +4 mV of input, while the arrival times of rdya and rdyb moved steadily from +27 to -30 ps, so the bisection settled on one of several crossings. In the final drawing tc is monotonic at both positions at fast, in 1 mV steps from -8 to +8 mV.
 
 **Cause.** Not traced. The time comparator does not always follow the order of its two ready edges when they arrive within about 30 ps, and the lighter wiring makes the comparators faster at fast, so a few picoseconds of unequal delay stand for more of the input.
 
