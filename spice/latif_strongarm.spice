@@ -5,18 +5,21 @@
 .subckt latif_strongarm inp inm ckc con conb vt th rdy vdd vss
 
 * Isolation switches
-* L = 0.5 um drops the NMOS threshold to about 0.39 V at the slow corner, so
-* the switch still conducts at the bottom of the span, where the PMOS is off.
-XMiSN inp con  gp vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* A long channel lowers the NMOS threshold in this kit, so at L = 0.4 um the
+* switch still conducts at the bottom of the span at the slow corner, where
+* the PMOS is off (about 25 kOhm at 0.55 V). Its channel charge lands on the
+* tap as con falls and moves the interpolated thresholds, so the NMOS is no
+* wider than the gate settling after a full-scale step needs.
+XMiSN inp con  gp vss sg13_lv_nmos w=0.75u l=0.4u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMiSP inp conb gp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMiRN inm con  gm vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMiRN inm con  gm vss sg13_lv_nmos w=0.75u l=0.4u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 XMiRP inm conb gm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Hold-side dummies
 * All 16 comparators inject into the floating hold node when con falls, and
 * gp follows it while its switch is still on, which a tap held by the ladder
 * does not. Half-size dummies on inp take that charge back.
-XMdSN inp conb inp vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdSN inp conb inp vss sg13_lv_nmos w=0.375u l=0.4u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u
 XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Gate hold capacitors
