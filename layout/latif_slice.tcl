@@ -6,9 +6,9 @@
 # Device sizes: total width (um), length (um), fingers
 # ----------------------------------------------------------------------------
 
-set size(isolation_n) {2    0.5  1}
+set size(isolation_n) {0.75 0.4  1}
 set size(isolation_p) {2    0.13 1}
-set size(dummy_n)     {1    0.5  1}
+set size(dummy_n)     {0.375 0.4 1}
 set size(dummy_p)     {1    0.13 1}
 set size(pair)        {16   0.5  8}
 set size(tail)        {8    1    2}
