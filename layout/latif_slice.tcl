@@ -8,7 +8,7 @@
 
 set size(isolation_n) {0.75 0.4  1}
 set size(isolation_p) {2    0.13 1}
-set size(dummy_n)     {0.375 0.4 1}
+set size(dummy_n)     {0.38 0.4  1}
 set size(dummy_p)     {1    0.13 1}
 set size(pair)        {16   0.5  8}
 set size(tail)        {8    1    2}
@@ -132,7 +132,7 @@ proc mos {row x w l nf regions gates} {
 
     # Diffusion stripes
     for {set j 0} {$j <= $nf} {incr j} {
-        lappend terminals [list [lindex $regions $j] [expr {$x - $half + $j * $p}] $row diffusion]
+        lappend terminals [list [lindex $regions $j] [expr {$x - $half + $j * $p}] $row diffusion $w]
     }
 
     # Gate bars and contacts
@@ -406,7 +406,7 @@ foreach net [array names span] {
 # pass the same neighbours over the same length. The sources on vdd and vss
 # run to their supply rails on Metal1 instead.
 foreach terminal $terminals {
-    lassign $terminal net x row kind
+    lassign $terminal net x row kind w
     if {$net eq "vdd"} {
         rect metal1 [expr {$x - 0.1}] [expr {$pmos_bottom + 0.1}] [expr {$x + 0.1}] [expr {$top + 0.25}]
         continue
@@ -422,6 +422,11 @@ foreach terminal $terminals {
             set yt [expr {$nmos_top + 0.35}]
         } else {
             set yt [expr {$nmos_top - 0.22}]
+            # A diffusion under 0.6 um leaves too little Metal1 round the
+            # via for the kit's area and end-cap rules; a pad below it does.
+            if {$w < 0.6} {
+                rect metal1 [expr {$x - 0.13}] [expr {$nmos_top - 0.52}] [expr {$x + 0.13}] [expr {$nmos_top - 0.05}]
+            }
         }
         square via1 $x $yt 0.1
         vline metal2 $x [expr {$yt - 0.15}] [expr {max($y, $partner) + 0.15}]

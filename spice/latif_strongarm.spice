@@ -19,7 +19,7 @@ XMiRP inm conb gm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * All 16 comparators inject into the floating hold node when con falls, and
 * gp follows it while its switch is still on, which a tap held by the ladder
 * does not. Half-size dummies on inp take that charge back.
-XMdSN inp conb inp vss sg13_lv_nmos w=0.375u l=0.4u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u
+XMdSN inp conb inp vss sg13_lv_nmos w=0.38u l=0.4u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u
 XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Gate hold capacitors
