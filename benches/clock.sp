@@ -174,10 +174,11 @@ Xwconb conb 0 cparasitic c=60f
 .meas tran gap_ph1_ph1e_ns   param='(t_ph1e_r - max(t_ph1_f, t_ph1b_r))*1e9'
 .meas tran gap_ph1e_con_ns   param='(min(t_con_f, t_conb_r) - t_ph1e_r)*1e9'
 .meas tran gap_con_ckc_ns    param='(t_ckc_r - max(t_con_f, t_conb_r))*1e9'
-.meas tran gap_ckc_rejoin_ns param='(min(t_con_r, t_conb_f) - t_ckc_r)*1e9'
-.meas tran min_gap_ns param='min(min(min(gap_ckreg_ckc_ns, gap_ckc_ph1_ns), min(gap_ph1e_ph1_ns, gap_ph1_ph1e_ns)), min(min(gap_ph1e_con_ns, gap_con_ckc_ns), gap_ckc_rejoin_ns))'
+* The gates rejoin after the comparators have been reset.
+.meas tran gap_reset_rejoin_ns param='(min(t_con_r, t_conb_f) - t_ckc_f)*1e9'
+.meas tran min_gap_ns param='min(min(min(gap_ckreg_ckc_ns, gap_ckc_ph1_ns), min(gap_ph1e_ph1_ns, gap_ph1_ph1e_ns)), min(min(gap_ph1e_con_ns, gap_con_ckc_ns), gap_reset_rejoin_ns))'
 .meas tran clk_to_ckc_ns     param='(t_ckc_r - t_clk_fall)*1e9'
-.meas tran rejoin_ns         param='(t_con_r - t_ckc_r)*1e9'
+.meas tran rejoin_ns         param='(t_con_r - t_ckc_f)*1e9'
 
 * Supply power over one period at each rate
 .meas tran i_clock_fast avg i(Vddc) from={fper+10n}    to={2*fper+10n}

@@ -21,7 +21,7 @@ Vsrc vsrc 0 pwl(0 0.55
 + {9*per+tlag} 0.80 {9*per+tlag+1n} {vrefn + lsb}
 + {10*per+tlag} {vrefn + lsb} {10*per+tlag+1n} {vrefp - lsb})
 
-.save v(vin) v(vsrc) v(xdut.hold) v(xdut.con) v(xdut.ckc) v(xdut.xclock.d3)
+.save v(vin) v(vsrc) i(Vsrc) v(xdut.hold) v(xdut.con) v(xdut.ckc) v(xdut.xclock.d3)
 + v(xdut.xarray.xs0.xa.gp) v(xdut.xarray.xs0.xa.gm)
 + v(xdut.xarray.xs7.xb.gp) v(xdut.xarray.xs7.xb.gm)
 + v(xdut.xarray.tap0) v(xdut.xarray.tap15) v(xdut.xarray.rdy0) v(xdut.xarray.rdy15)
@@ -105,36 +105,38 @@ Vsrc vsrc 0 pwl(0 0.55
 .meas tran inject_diff_00_mv param='inject_gp00_mv - inject_gm00_mv'
 .meas tran inject_diff_15_mv param='inject_gp15_mv - inject_gm15_mv'
 
-* Decision of comparators 0 and 15 on their thresholds against the rejoin
+* Decision of comparators 0 and 15 on their thresholds, and the rejoin after
+* the reset (con rise after ckc fall)
 .meas tran t_ck_9  when v(xdut.ckc)={vdd/2} rise=10
 .meas tran t_rdy_9 when v(xdut.xarray.rdy0)={vdd/2} rise=10
-.meas tran t_con_9 when v(xdut.con)={vdd/2} rise=10
 .meas tran t_ck_10  when v(xdut.ckc)={vdd/2} rise=11
 .meas tran t_rdy_10 when v(xdut.xarray.rdy15)={vdd/2} rise=11
+.meas tran t_ckf_2 when v(xdut.ckc)={vdd/2} fall=2
+.meas tran t_con_2 when v(xdut.con)={vdd/2} rise=2
 .meas tran decide_00_ns param='(t_rdy_9 - t_ck_9)*1e9'
 .meas tran decide_15_ns param='(t_rdy_10 - t_ck_10)*1e9'
-.meas tran rejoin_ns    param='(t_con_9 - t_ck_9)*1e9'
+.meas tran rejoin_ns    param='(t_con_2 - t_ckf_2)*1e9'
 
 * ============================================================================
 * Kickback
 * ============================================================================
-* The gates rejoin while the top plate is open, so the hold node alone takes
-* their charge. chold is the linear capacitance on it (C_H and the hold wire).
-.param chold = 1.38p
-.meas tran hold_1 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=2
-.meas tran hold_4 find v(xdut.hold) when v(xdut.xclock.d3)={vdd/2} fall=5
-.meas tran hr_1 find v(xdut.hold) at={2*per-1n}
-.meas tran hr_4 find v(xdut.hold) at={5*per-1n}
-.meas tran kick_hold_055_mv param='(hr_1 - hold_1)*1000'
-.meas tran kick_hold_105_mv param='(hr_4 - hold_4)*1000'
-.meas tran kick_charge_055_fc param='(hr_1 - hold_1)*chold*1e15'
-.meas tran kick_charge_105_fc param='(hr_4 - hold_4)*chold*1e15'
+* The gates rejoin after the reset, once the top plate has closed, so the
+* charge that they take comes from the pin. At a constant input the pin's
+* capacitor and C_H end the track phase where they began, and the charge
+* that the source delivers through 1 kOhm in the track phase is what the 16
+* gates and the closing top plate take in one conversion.
+.meas tran q_055 integ i(Vsrc) from={2*per} to={2*per+per/2-5n}
+.meas tran q_105 integ i(Vsrc) from={5*per} to={5*per+per/2-5n}
+.meas tran kick_charge_055_fc param='-q_055*1e15'
+.meas tran kick_charge_105_fc param='-q_105*1e15'
+* Residue on taps 0 and 15 when con falls, against the same tap at the end
+* of the previous hold phase, before the reset and the rejoin
 .meas tran tr_1 find v(xdut.xarray.tap0)  at={2*per-1n}
 .meas tran tr_4 find v(xdut.xarray.tap15) at={5*per-1n}
-.meas tran tc_1 find v(xdut.xarray.tap0)  when v(xdut.xclock.d3)={vdd/2} fall=2
-.meas tran tc_4 find v(xdut.xarray.tap15) when v(xdut.xclock.d3)={vdd/2} fall=5
-.meas tran kick_tap00_mv param='(tr_1 - tc_1)*1000'
-.meas tran kick_tap15_mv param='(tr_4 - tc_4)*1000'
+.meas tran tc_2 find v(xdut.xarray.tap0)  when v(xdut.xclock.d3)={vdd/2} fall=3
+.meas tran tc_5 find v(xdut.xarray.tap15) when v(xdut.xclock.d3)={vdd/2} fall=6
+.meas tran kick_tap00_mv param='(tc_2 - tr_1)*1000'
+.meas tran kick_tap15_mv param='(tc_5 - tr_4)*1000'
 
 * Disturbance at the pin behind 1 kOhm and 2 pF once the top plate closes
 .meas tran pin_max_1 max v(vin) from={2*per} to={2.5*per}

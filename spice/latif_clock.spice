@@ -52,25 +52,16 @@ Xck1n   ckcb ckn vss vss             sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 Xck2p   ckc ckcb vdd vdd             sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xck2n   ckc ckcb vss vss             sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Rejoin delay
-* rejoin rises a fixed delay after d4 falls (ckc rise) and falls soon after d4
-* rises. The starved pull-down sets the delay from a long channel, so that it
-* tracks the decision time of the comparators over the corners.
-Xrj0p   d4b d4 vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xrj0n   d4b d4 vss vss               sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xrj1p   rs d4b vdd vdd               sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xrj1n   rs d4b vss vss               sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCrj    rs vss cap_cmim w=6u l=6u
-Xrj2p   rejoin rs vdd vdd            sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xrj2n   rejoin rs vss vss            sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* con = d3 OR rejoin, conb = NOT con
-* con falls with d3 after the sampling edge and rises again with rejoin, once
-* the latches have decided, while the top plate is still open.
-Xcr1p   cro d3 vdd vdd               sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-Xcr2p   cnb rejoin cro vdd           sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* con = d3, conb = NOT con
+* con falls with d3 after the sampling edge and rises with d3 after the next
+* CLK rise, 2 ns after ckc has fallen. The gates stay isolated through the
+* decision and the reset, so the pull of the falling tail on each isolated
+* gate during the decision is undone by its rise at the reset before the gate
+* rejoins: the 16 gates then take about 1 fC from the hold node and the taps,
+* where a rejoin straight after the decision took 0.29 pC at 1.05 V and
+* left the taps a residue of the reset kick to recover.
+Xcr1p   cnb d3 vdd vdd               sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xcr1n   cnb d3 vss vss               sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcr2n   cnb rejoin vss vss           sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 32 isolation switch gates and 60 fF of wire on each of con and conb
 Xcn2p   con cnb vdd vdd              sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xcn2n   con cnb vss vss              sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
