@@ -40,12 +40,13 @@ Xbcon  con  cond  vddb 0 sg13g2_buf_2
 Xbconb conb conbd vddb 0 sg13g2_buf_2
 
 * Clock loads of the other 14 comparators of the array
-* Gate estimates a comparator: 28 fF on con (two 2/0.5 um NMOS), 9 fF on
-* conb (two 2/0.13 um PMOS) and 18 fF on ckc (footer and reset), each net
-* with 60 fF of wire as in latif_clock.
+* Gate estimates a comparator: 11 fF on con (two 0.75/0.4 um NMOS and the
+* 1/0.13 um PMOS dummy), 11 fF on conb (two 2/0.13 um PMOS and the 0.38/0.4
+* um NMOS dummy) and 18 fF on ckc (footer and reset), each net with 60 fF of
+* wire as in latif_clock.
 Cckc  ckc  0 310f
-Ccon  con  0 450f
-Cconb conb 0 190f
+Ccon  con  0 215f
+Cconb conb 0 215f
 
 * Taps of slice position 0 to 7 through the ladder's tap impedance
 Vta  tad  0 {vrefn + (4*position + 1)*lsb}
