@@ -9,7 +9,9 @@ The plan was reviewed before design work, again from the specification and
 the plan alone, and once more after the first cut, from its netlists,
 waveforms and benches (DR12 to DR20). The changes to the input path and the
 comparator tail were reviewed from the specification and the new plan alone
-before they were built (DR21 to DR27). The table lists each finding with its
+before they were built (DR21 to DR27). DR28 to DR33 were met in the runs
+of the extracted slice and at the crossings of the specification's ranges.
+The table lists each finding with its
 severity, the fix and the test or run that covers it. A test that is not built
 yet is marked pending and stands in the pending list of the sign-off
 configuration.
@@ -241,8 +243,61 @@ configuration.
    * - DR27
      - The rejoin delay must exceed the slowest decision at every corner.
      - minor
-     - See section 3.
-     - clock bench.
+     - Superseded: the gates now rejoin after the reset (DR28).
+     - clock bench, gap from the fall of ckc to the rise of con.
+   * - DR28
+     - With the early rejoin the jump bench read 22 wrong codes at slow in
+       fast mode on the extracted slice, and the ff run with wcs passives
+       read 20 codes one low: the taps sat up to 12.8 mV (slow) and
+       13.5 mV (ff, wcs) above nominal when con fell, the residue of the
+       reset kick of the 16 connected gates in the ladder's slowest mode.
+     - serious
+     - The gates rejoin after the reset (con = d3), so the pulls of the
+       tail's fall and rise cancel on the isolated gate (see section 3 and
+       the design note on the rejoin after the reset).
+     - jump bench at every corner; sample bench, kickback charge and tap
+       residue; clock bench, reset before rejoin.
+   * - DR29
+     - The pair bench centred its brackets on the nominal thresholds, so at
+       slow the even thresholds on the bowed taps fell outside them and the
+       row printed no figure.
+     - serious
+     - Each pass first converts once at the nominal thresholds, reads the
+       taps and centres each bracket on its own tap midpoint.
+     - pair bench at slow; the design note on the pair bracket centre.
+   * - DR30
+     - On the extracted slice the sample bench's gate nodes no longer had
+       their schematic names, and both sample rows gave no value in CI.
+     - serious
+     - The bench is a command that writes the deck with each gate named as
+       the netlist names it, and fails on a missing figure.
+     - pytest cases of the deck writer; sample bench on the extracted slice.
+   * - DR31
+     - The 2/0.5 um isolation NMOS that settles the gates puts its channel
+       charge on the taps when con falls and moves the bottom interpolated
+       thresholds (11.7 mV at tt on the schematic, 9.91 mV extracted).
+     - serious
+     - NMOS 0.75/0.4 um with a 0.38/0.4 um dummy on inp (the design note on
+       the isolation switch gives the size runs). The gate after the step
+       down at slow in fast mode then lags by 0.79 mV, over the 0.5 mV of
+       sample_gate, which stays open.
+     - pair bench at every corner; sample bench, gate row.
+   * - DR32
+     - Extraction gave 573 fF of wiring in the slice, nearly all on nets
+       that switch every conversion; power at tt 15.7 uW (1 MS/s) and
+       154 uW (10 MS/s).
+     - serious
+     - Tracks span only their terminals, 0.2 um tracks, gates on the
+       lowest tracks, sources on their rails (353 fF). The 10 MS/s row
+       still misses (see section 3).
+     - power bench on the extracted slice, both modes.
+   * - DR33
+     - At ff and ss with bcs passives and VDD = 1.08 V the pedestal at
+       1.05 V is -0.84 and -0.50 mV, because the NMOS hold-side dummy has
+       almost no channel there.
+     - minor
+     - Not fixed; recorded with the device shares.
+     - crossing runs (make crossings), recorded in doc/runs.md.
 
 2. Isolated gates and common mode
 =================================
