@@ -29,11 +29,10 @@ The order of events in one period is given below. The code of a sample is regist
 
 | Event | Order |
 |---|---|
-| CLK rises | ckreg rises, ckc falls (comparators reset), ph1 rises (track) |
+| CLK rises | ckreg rises, ckc falls (comparators reset), ph1 rises (track), con rises (gates rejoin the hold node and the taps) |
 | CLK falls | ph1e falls (sampling instant), ph1 falls, ph1e rises (bottom plate grounded for the hold), con falls (gates isolated), ckc rises (compare) |
-| ckc rise plus the rejoin delay | con rises (gates rejoin the hold node and the taps while the top plate is still open) |
 
-The rejoin delay is 9.9 ns at tt, 13.3 ns at slow and 8.9 ns at fast, against comparator decisions of 2.2 ns or less on their thresholds (sample bench). The reset at the next CLK rise returns most of the charge that the gates take when they rejoin, before the top plate closes.
+The gates stay isolated through the decision and the reset and rejoin 2.2 ns after ckc falls and 1.3 ns after ph1 rises (clock bench at tt), so the pull of the tail on each isolated gate during the decision is undone by the reset before the gate rejoins.
 
 ## 4. Characteristics
 
@@ -99,9 +98,9 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 |---|---|
 | latif_sample | 1.3 pF cap_cmim hold capacitor, 4 um NMOS bottom-plate switch with its dummy, CMOS top-plate switch (NMOS 40/0.4 um, PMOS 40/0.2 um) with fitted dummies of two lengths on the hold side |
 | latif_ladder | main ladder of 32 rhigh units of 12.5 kOhm (166 um2), parallel ladder of 32 units of 1.25 kOhm (170 um2) tied to vrefn and joined at vrefp by a 160 um PMOS and at every tap by a CMOS switch, 37.5 fF on every tap |
-| latif_strongarm | input pair 16/0.5 um behind CMOS isolation switches (NMOS 2/0.5 um, PMOS 2/0.13 um) with half-size dummies on inp, 60 fF cap_cmim on each gate, current-defined tail 8/1 um with its gate on vt and a 4/0.13 um footer on ckc, latch NMOS 4/0.4 um, symmetric ready NAND |
+| latif_strongarm | input pair 16/0.5 um behind CMOS isolation switches (NMOS 0.75/0.4 um, PMOS 2/0.13 um) with half-size dummies on inp, 60 fF cap_cmim on each gate, current-defined tail 8/1 um with its gate on vt and a 4/0.13 um footer on ckc, latch NMOS 4/0.4 um, symmetric ready NAND |
 | latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs; drawn in 43.5 um2 with mirrored halves (doc/figures/latif_tcomp.png) |
-| latif_slice | two comparators and their time comparator; drawn in 3483 um2 with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
-| latif_clock | starved-inverter delay taps, the rejoin delay (starved inverter on 54 fF) and the phase logic |
+| latif_slice | two comparators and their time comparator; drawn in 3716 um2 (`signoff run signoff/latif_slice.toml`) with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
+| latif_clock | starved-inverter delay taps and the phase logic |
 | latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, 2 pF vrefn decoupling |
 | latif_encoder | SystemVerilog, synthesised to 88 sg13g2_stdcell cells |
