@@ -312,33 +312,36 @@ typical corner in the same run.
 3. Input path and comparator tail
 =================================
 
-The gates now settle through a 2/0.5 um isolation NMOS (about 7 kOhm at
-0.55 V at the slow corner, against 120 kOhm for the first cut's 1/0.13 um
-device) beside a 2/0.13 um PMOS, onto 60 fF gate capacitors, with
-half-size dummies on the hold side. C_H is 1.3 pF. The gates rejoin a fixed
-delay after ckc rises (9.9 ns at tt, 13.3 ns at slow, 8.9 ns at fast), while
-the top plate is still open, so the kick lands on C_H and the reset at the
-next CLK rise takes most of it back (DR12, DR14, DR22, DR27). The sample
-bench, on latif_core with the ladder, gives a gate error after full-scale
-steps both ways of 0.12, 0.31 and 0.093 mV at tt, slow and fast, worst of
-both modes, and a pin disturbance of 3.3 to 10 mV against 0.26 V in the
-first cut. The pedestal at the gate is 0.58, 0.55 and 0.42 mV, so that row
-is still missed. The PMOS was kept at 2 um rather than at equal area (DR26).
-The comparators on their thresholds decide in 2.1 ns or less at every
-corner, well inside the rejoin delay (DR27).
+The gates settle through a 0.75/0.4 um isolation NMOS beside a 2/0.13 um
+PMOS, onto 60 fF gate capacitors, with half-size dummies on the hold side
+(0.38/0.4 um NMOS, 1/0.13 um PMOS). C_H is 1.3 pF. The first version of this
+cut used a 2/0.5 um NMOS, which settles the gates after a full-scale step at
+every corner but moved the bottom interpolated thresholds by 9.91 mV at tt
+(DR12, DR31), and rejoined the gates a fixed delay after ckc rose (DR14,
+DR22, DR27), which left the taps a residue of the reset kick of up to
+12.8 mV at slow (DR28). The gates now stay isolated through the decision
+and the reset and rejoin with con = d3, 2.2 ns after ckc falls at tt, so
+the pull of the tail's fall on each isolated gate is undone by its rise at
+the reset before the gate rejoins.
+
+In session runs of `signoff sim signoff/latif.toml` on the extracted slice
+(design note on the rejoin after the reset), the 16 gates then take 7 to
+18 fC from the input in one conversion at slow, against 121 to 285 fC with
+the early rejoin; the taps sit within 1.8 mV of nominal when con falls at
+every corner (pair bench); the jump bench reads no wrong code at slow in
+either mode, against 22 with the early rejoin; and the power at tt is
+11.7 uW at 1 MS/s and 116.8 uW at 10 MS/s. The gate after the step down at
+slow in fast mode still lags by 0.79 mV (0.5 mV row), and the pedestal at
+slow at 1 MS/s is 0.53 mV (0.5 mV row); both stay open.
 
 The tail device's gate is tied to vt, and a 4/0.13 um footer on ckc starts
-the tail current (DR13). The footer node is under 30 mV 0.25 ns after ckc
-rises at the slow corner, and the readies rise at 1.3 to 1.7 ns. The input
-pair is 16/0.5 um and the latch NMOS 4/0.4 um, grown by width (DR23). Every
-sigma row is met at 24 seeds at tt (worst main 3.47 mV, worst interpolated
-2.85 mV, mismatch bench on the schematic slice with the early-rejoin input
-path and a 2 pF hold capacitor).
+the tail current (DR13). The input pair is 16/0.5 um and the latch NMOS
+4/0.4 um, grown by width (DR23). Every sigma row was met at 24 seeds at tt in
+the CI run before the switch and rejoin changes (worst main 3.47 mV, worst
+interpolated 2.88 mV, extracted slice).
 
-The common-mode error of DR21 remains (slice of two comparators at slow,
-pairs 0, 7 and 14 at +3.3, -1.2 and -2.4 mV), and the graded correction
-along the array is not built. On the whole array the isolation NMOS moves
-the bottom interpolated thresholds far more: the pair bench gives 11.6 mV at
-tt at pair 0, against 3.39 mV with the first-cut switches on the same core,
-and the interpolation row is open. The design note on the isolation switch
-and the interpolation lists the runs that isolate that cause.
+The interpolated thresholds still run from +5.1 to +5.8 mV at the bottom
+pairs to -1.4 to -2.9 mV at pair 14 (pair bench at tt, slow and fast), a
+smooth slope that the switch size and the rejoin no longer change much. Its
+likely cause, not traced further, is the common-mode dependence of the
+decision time of DR21. The interpolation row stays open.

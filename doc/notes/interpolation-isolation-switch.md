@@ -63,4 +63,16 @@ The sample bench gives the figures in the table below for the 0.75/0.4 um NMOS a
 
 ## 6. Fix
 
-The NMOS is now 0.75/0.4 um and the PMOS stays at 2/0.13 um, which brings the worst interpolated threshold at tt from 11.70 to 4.72 mV and at fast to 5.82 mV. The 3 mV row is still missed. What remains is the common-mode part of section 2 at the bottom pairs, which the switch cannot reach, and the tap offset at the slow corner. The slow corner was not rerun with the 2/0.13 um PMOS, and the layout size table still holds the 2/0.5 um NMOS.
+The NMOS is now 0.75/0.4 um and the PMOS stays at 2/0.13 um, which brings the worst interpolated threshold at tt from 11.70 to 4.72 mV and at fast to 5.82 mV. The 3 mV row is still missed. What remains is the common-mode part of section 2 at the bottom pairs, which the switch cannot reach, and the tap offset at the slow corner. The slow corner was not rerun with the 2/0.13 um PMOS at this stage; section 7 has it on the extracted slice.
+
+## 7. Extracted slice, rejoin after the reset
+
+The slice layout now draws the 0.75/0.4 um NMOS and its dummy (0.38/0.4 um, on the layout grid, with Metal1 pads under the vias of the narrow diffusion), and the gates rejoin after the reset (rejoin-after-reset.md). The pair bench on the extracted slice (`signoff sim signoff/latif.toml pair --corner C`) gives the thresholds below, in mV from the tap midpoint, VIN-referred.
+
+| Corner | Pair 0 | Pair 1 | Pair 3 | Pair 7 | Pair 11 | Pair 14 | Worst | Worst on the array's inputs | Taps from nominal |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | +5.13 | +4.80 | +3.23 | +0.17 | -1.10 | -1.41 | 5.13 | 4.63 | -0.74 to +1.35 |
+| slow | +5.25 | +4.65 | +2.66 | +0.23 | -1.05 | -1.68 | 5.25 | 4.97 | +0.24 to +1.22 |
+| fast | +5.81 | +5.84 | +4.72 | +1.31 | -1.77 | -2.71 | 5.84 | 4.75 | -1.78 to +1.46 |
+
+Each run made 42 conversions in 1021 to 1100 CPU seconds. The taps no longer bow, and the slow corner is located in its brackets. The slope from the bottom to the top pairs remains at every corner and is the part that section 2 put down to the common mode.
