@@ -11,40 +11,44 @@ FAST ─────────────────────────
 
 ## 1. Results
 
-This cut reworks the input path (isolation switches that settle the gates after a full-scale step, early rejoin, 1.3 pF hold capacitor) and the comparator tail (gate on vt, clocked footer, wider pair and latch), and draws latif_tcomp and latif_slice. Every bench of the main configuration simulates the extracted tcomp and slice and the schematic of the other blocks, with junction areas and estimated wire loads. The real-number model is not built.
+This cut reworks the input path (0.75/0.4 um isolation NMOS, gates that rejoin after the reset, 1.3 pF hold capacitor) and the comparator tail (gate on vt, clocked footer, wider pair and latch), and draws latif_tcomp and latif_slice. Every bench of the main configuration simulates the extracted tcomp and slice and the schematic of the other blocks, with junction areas and estimated wire loads. The real-number model is not built.
 
-Unless another run is named, the figures come from the final run of `.ci/run` on a clean clone on 2026-12-23 ("the CI run" below), in fast mode unless a mode is given.
+The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corner C` (with `--at fast=F` for the sample bench) on commit 98f9819 on 2026-12-23, on the extracted slice ("the session runs"), and from the CI run of commit 6499a96 where that is named. They are in fast mode unless a mode is given. The final CI run of this cut prints every row again.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert, code error over the staircase, both modes | 1 LSB | 1 | 1 | 0 | met |
-| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred | 3 mV | 9.91 | not located | 13.4 | open |
+| convert, code error over the staircase, both modes (1) | 1 LSB | 1 | 1 | 0 | met |
+| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred | 3 mV | 5.13 | 5.25 | 5.84 | open |
 | sigma of main and interpolated thresholds, 24 seeds (1) | 4 mV | 3.47 and 2.88 | | | met |
-| sample_gate, gates of comparators 0 and 15 after full-scale steps, both modes (2) | 0.5 mV | 0.12 | 0.31 | 0.093 | met (own row) |
-| sample_pedestal, pedestal at the gate, both modes (2) | 0.5 mV | 0.58 | 0.55 | 0.42 | open (own row) |
-| clock_order, least gap between ordered clock edges (2) | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
-| resolve, extracted slice | 40 ns | | 10.18 | | met |
-| power_1msps, power_10msps, extracted slice | 15 and 120 uW | 15.7 and 154 | | | open (9.09 and 91.8 on the schematic slice (2)) |
-| tcomp_offset, extracted time comparator (latif_tcomp configuration) | 1 ps | 0.40 | 0.13 | 0.48 | met |
-| slice_interpolation, extracted slice alone (latif_slice configuration) | 3 mV | 1.78 | 4.47 | 2.16 | open at slow |
+| convert_jump and convert_jump_1msps, wrong codes after full-scale jumps | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met (own rows) |
+| sample_gate, gates of comparators 0 and 15 after full-scale steps, worst of both modes | 0.5 mV | 0.164 | 0.786 | 0.087 | open at slow, 10 MS/s (own row) |
+| sample_pedestal, pedestal at the gate, worst of both modes | 0.5 mV | 0.429 | 0.533 | 0.382 | open at slow, 1 MS/s (own row) |
+| clock_order, least gap between ordered clock edges | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
+| resolve, extracted slice (1) | 40 ns | | 10.18 | | met |
+| power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
+| tcomp_offset, extracted time comparator (latif_tcomp configuration) (1) | 1 ps | 0.40 | 0.13 | 0.48 | met |
+| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | within 2.72 | 4.41 | within 2.72 | open at slow |
 | model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
 
-(1) Worst of the 16 main (main threshold 12) and of the 15 interpolated thresholds (14), the sample standard deviation over the 24 seeds' figures in the CI run, read from each seed's log before signoff's own verdict on the rows was printed. Every threshold was located on every seed.
+(1) From the CI run of commit 6499a96, before the isolation NMOS and the rejoin changed; the sigma figures are the worst of the 16 main (main threshold 12) and of the 15 interpolated thresholds (14), the sample standard deviation over the 24 seeds' figures, read from each seed's log. These rows were not rerun in the session runs.
 
-(2) From `signoff sim signoff/latif.toml sample`, `clock` and `power` at each corner on the schematic slice, worst of the two modes.
+(2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, which prints the worst of the three corners and the range of the other two.
 
-The resolve run left no output at a wrong level.
+The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 
-The interpolation row is met by the first cut (1.81 mV at tt on the new pair bench) and missed by this cut. Runs at tt that swap one part of the input path at a time point at the wider isolation NMOS that settles the gates, which has about eight times the gate area of the first cut's: with the first-cut switches on the same comparator core the figure is 3.39 mV, and the rejoin time, the dummies and the gate capacitors move it little. They are listed in the design note on the isolation switch and the interpolation.
+The benches cost the following CPU time. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason).
 
-The benches cost the following CPU time in the CI run, with eight runs sharing the machine's eight cores. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason).
-
-| Bench | Runs | Conversions a run | CPU seconds a run |
+| Bench | Conversions a run | CPU seconds a run | Source |
 |---|---|---|---|
-| pair | 3 | 40 (24 on latif_array, 16 on latif_core) | 904 to 980 |
-| mismatch | 24 at tt | 30 | 680 to 740 |
+| pair | 42 (26 on latif_array, 16 on latif_core) | 1021 to 1100 | session runs, three corners |
+| mismatch | 30 | 560 to 735 | CI run of 6499a96, 40 seeds |
+| convert | | 850 to 1005 | CI run of 6499a96 |
+| jump | | 685 to 793 | CI run of 6499a96 |
+| power | | about 590 | CI run of 6499a96 |
+| sample | | 214 to 255 | CI run of 6499a96 |
+| clock | | 74 to 93 | CI run of 6499a96 |
 
-The CI run was still running the other benches (the mismatch runs that the model rows draw at slow and fast, jump, sample and clock) when this was written, so their CPU times are not recorded here.
+The CI run after the previous hand-in (commit 8cb1a40, the same benches) took 5979 s, about 100 minutes, on 8 cores, against the 60 minutes planned.
 
 ## 2. Use
 
