@@ -27,12 +27,12 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | resolve, extracted slice (1) | 40 ns | | 10.18 | | met |
 | power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
 | tcomp_offset, extracted time comparator (latif_tcomp configuration) (1) | 1 ps | 0.40 | 0.13 | 0.48 | met |
-| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | within 2.72 | 4.41 | within 2.72 | open at slow |
+| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
 | model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
 
 (1) From the CI run of commit 6499a96, before the isolation NMOS and the rejoin changed; the sigma figures are the worst of the 16 main (main threshold 12) and of the 15 interpolated thresholds (14), the sample standard deviation over the 24 seeds' figures, read from each seed's log. These rows were not rerun in the session runs.
 
-(2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, which prints the worst of the three corners and the range of the other two.
+(2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, signed figures of the worst of slice positions 0 and 7.
 
 The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 
