@@ -38,57 +38,59 @@ The gates stay isolated through the decision and the reset and rejoin 2.2 ns aft
 
 The figures below come from ngspice, with junction areas on every device. latif_tcomp and latif_slice are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The real-number model is not built, so the rows that need it are open. Each figure names its run.
 
-The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a run is named, the figure is from the final `.ci/run` of 2026-12-23, which runs `signoff run` on each configuration.
+The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a note names another run, the figure is from `signoff sim signoff/latif.toml BENCH --corner C` on commit 98f9819 (2026-12-23), in fast mode.
 
 | Parameter | Condition | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Code error, 32-step staircase at code centres | 1 MS/s and 10 MS/s | 1 | 1 | 0 | LSB |
-| Worst interpolated threshold from tap midpoint, VIN-referred (1) | 10 MS/s | 9.91 | not located | 13.4 | mV |
-| Worst interpolated threshold from tap midpoint, on the array's inputs (1) | 10 MS/s | 8.14 | not located | 10.7 | mV |
-| Last th or tc valid after CLK falls, 1 mV from threshold (2) | 10 MS/s | | 10.18 | | ns |
-| Supply and reference power, extracted slice | 1 MS/s | 15.7 | | | uW |
-| Supply and reference power, extracted slice | 10 MS/s | 154 | | | uW |
-| Supply and reference power, schematic slice (3) | 1 MS/s | 9.09 | | | uW |
-| Supply and reference power, schematic slice (3) | 10 MS/s | 91.8 | | | uW |
-| Main threshold sigma, worst of 16, 24 seeds (4) | 10 MS/s | 3.47 | | | mV |
-| Interpolated threshold sigma, worst of 15, 24 seeds (4) | 10 MS/s | 2.88 | | | mV |
-| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | both modes | 0.58 | 0.55 | 0.42 | mV |
-| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | both modes | 0.12 | 0.31 | 0.093 | mV |
-| Least gap between ordered clock edges (3) | both rates | 0.52 | 0.55 | 0.49 | ns |
-| Time comparator offset, ready skew at which tc changes (5) | extracted | 0.40 | 0.13 | 0.48 | ps |
-| Interpolated threshold of the slice alone, worst of positions 0 and 7 (6) | extracted | 1.78 | 4.47 | -2.16 | mV |
+| Code error, 32-step staircase at code centres (1) | 1 MS/s and 10 MS/s | 1 | 1 | 0 | LSB |
+| Wrong codes after full-scale jumps | 1 MS/s and 10 MS/s | 0 | 0 | 0 | |
+| Worst interpolated threshold from tap midpoint, VIN-referred (2) | 10 MS/s | 5.13 | 5.25 | 5.84 | mV |
+| Worst interpolated threshold from tap midpoint, on the array's inputs (2) | 10 MS/s | 4.63 | 4.97 | 4.75 | mV |
+| Taps from nominal when con falls (2) | 10 MS/s | -0.74 to +1.35 | +0.24 to +1.22 | -1.78 to +1.46 | mV |
+| Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 10.18 | | ns |
+| Supply and reference power | 1 MS/s | 11.7 | | | uW |
+| Supply and reference power | 10 MS/s | 116.8 | | | uW |
+| Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.47 | | | mV |
+| Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.88 | | | mV |
+| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | worst of both modes | 0.429 | 0.533 | 0.382 | mV |
+| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.786 | 0.087 | mV |
+| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
+| Comparator 0 decision on its threshold, from ckc rise (3) | 10 MS/s | 2.39 | 4.68 | 1.95 | ns |
+| Least gap between ordered clock edges | both rates | 0.52 | 0.55 | 0.49 | ns |
+| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.40 | 0.13 | 0.48 | ps |
+| Interpolated threshold of the slice alone, worst of positions 0 and 7 (5) | extracted | 2.91 | 4.41 | -2.72 | mV |
 
-(1) Pair bench. At the slow corner the even interpolated thresholds 0 to 10 lie more than 7.4 mV above their nominal values, outside the bench's brackets.
+(1) From the CI run of commit 6499a96, before the isolation NMOS went to 0.75/0.4 um and the gates to a rejoin after the reset; not rerun on commit 98f9819. The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench, on the extracted slice.
 
-(2) From `signoff sim signoff/latif.toml resolve --corner slow` with the extracted slice, with every output at the level that its input asks for.
+(2) Pair bench, 42 conversions a corner. Each interpolated threshold is referred to the midpoint of its two taps as read when con falls.
 
-(3) From `signoff sim signoff/latif.toml sample`, `clock` and `power` on 2026-12-22, on the schematic slice, worst of both modes. The sample bench runs on latif_core with the ladder. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
+(3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
-(4) Sample standard deviation over the 24 seeds' figures of the mismatch bench in the CI run, on the extracted slice.
+(4) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
 
-(5) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
-
-(6) From `signoff run signoff/latif_slice.toml`, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
+(5) From `signoff run signoff/latif_slice.toml` on commit 491ab95, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
 
 ### 4.1 Kickback
 
-The gates rejoin the hold node and the taps while the top plate is still open, so the charge that they take is drawn from C_H, and the reset at the next CLK rise returns nearly all of it. The pin sees what is left when the top plate closes. The table gives the charge drawn from the hold node in one conversion by all 16 gates (the drop of the hold node times its 1.38 pF of C_H and wire), the largest disturbance of the pin behind 1 kOhm and 2 pF, and the change of taps 0 and 15 from the fall of con to the end of the hold phase, from the sample bench runs of note (2), worst of the two modes.
+The gates rejoin after the reset, once the top plate has closed, so the charge that they take comes from the source at the pin. The table gives the charge that the source delivers through 1 kOhm in one track phase at a constant input (the 16 gates and the closing top plate; the pin's 2 pF and C_H end the phase where they began), the largest disturbance of the pin behind 1 kOhm and 2 pF, and the change of taps 0 and 15 from the end of one hold phase to the next fall of con, from the sample bench runs of note (3), worst of the two modes. The source impedance assumed is 1 kOhm with 2 pF at the pin.
 
 | Parameter | Input | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Charge drawn from the hold node at rejoin | 0.55 V | 151 | 109 | 195 | fC |
-| Charge drawn from the hold node at rejoin | 1.05 V | 351 | 293 | 408 | fC |
-| Pin disturbance, 1 kOhm and 2 pF source | 0.55 V | 4.7 | 3.3 | 10.0 | mV |
-| Pin disturbance, 1 kOhm and 2 pF source | 1.05 V | 7.8 | 7.0 | 8.8 | mV |
-| Tap 0 and tap 15 at the end of the hold phase, from their value at the fall of con | | -3.8 | -6.6 | -1.8 | mV |
+| Charge from the source in one conversion | 0.55 V | -25.1 | -8.8 | -45.0 | fC |
+| Charge from the source in one conversion | 1.05 V | +19.7 | +18.1 | +23.1 | fC |
+| Pin disturbance, 1 kOhm and 2 pF source | 0.55 V | 7.3 | 3.3 | 12.1 | mV |
+| Pin disturbance, 1 kOhm and 2 pF source | 1.05 V | 7.2 | 7.6 | 8.6 | mV |
+| Tap 0 and tap 15 at the fall of con, from their value at the end of the previous hold phase | | +0.09 | +0.08 | +0.08 | mV |
 
-The isolation switches move gp and gm by different amounts when con falls, because gp hangs on the floating hold node, which all 16 comparators disturb at once, while gm hangs on a tap that the ladder holds. With the input on the threshold, gp moves against gm at comparator 0 by -0.35 (1 MS/s) and -0.37 mV (10 MS/s) at slow, -1.2 and -2.3 mV at tt and -0.46 and -3.4 mV at fast, and at comparator 15 by up to +1.9 mV at fast. This offset moves every main and interpolated threshold near the ends of the span, and it is not seen by a bench with split inputs.
+A negative charge is returned to the source. With the early rejoin of the previous cut the gates took 109 to 408 fC from the hold node in each conversion (design note on the rejoin after the reset).
+
+The isolation switches move gp and gm by different amounts when con falls, because gp hangs on the floating hold node, which all 16 comparators disturb at once, while gm hangs on a tap that the ladder holds. With the input on the threshold, gp moves against gm at comparator 0 by -0.06 mV at slow, -0.48 (1 MS/s) and -0.60 mV (10 MS/s) at tt and -0.44 and -0.76 mV at fast, and at comparator 15 by -0.21 to -0.45 mV at slow and tt and up to +0.72 mV at fast (sample bench runs of note (3)). A bench with split inputs does not see this offset; the pair bench adds it to its VIN-referred figure.
 
 ### 4.2 Sampling instant
 
 The held value follows the pin at the fall of ph1e. With ramps of 2 mV/ns at the input, the effective sampling instant lies within 0.12 ns of that edge at tt and fast for inputs of 0.65, 0.80 and 0.95 V. At the slow corner it moves from 1.35 ns before the edge at 0.65 V to 0.12 ns after it at 0.95 V, because the top-plate switch is weakest near 0.65 V there.
 
-Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, the encoder's routed slack, the extracted slice, and the 1 MS/s mismatch run.
+Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md on an earlier commit.
 
 ## 5. Blocks
 
