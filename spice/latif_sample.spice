@@ -16,7 +16,11 @@ Xswp    hold ph1b vin vdd            sg13_lv_pmos w=40u l=0.2u ng=8 as=9.1p ad=7
 * bottom plate, and the pedestal bows over the span. Dummies of two lengths
 * give the fit two shapes a type; the widths were fitted over the three
 * corners at 0.55, 0.80 and 1.05 V.
-Xdmn    hold dumn hold vss           sg13_lv_nmos w=7.5u l=0.8u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u
+* Xdmn was refitted after the gates came to rejoin after the reset: the
+* pedestal then runs from -0.49 mV (slow, 1 MS/s, 0.55 V) to +0.47 mV (fast,
+* 10 MS/s, 0.80 V). A wider Xdmn moves both ends up, by about 0.5 mV per um
+* at slow and 1 mV per um at fast, so the fit has little room either way.
+Xdmn    hold dumn hold vss           sg13_lv_nmos w=7.59u l=0.8u ng=2 as=2.5806p ad=1.4421p ps=16.54u pd=8.35u
 Xdmp    hold dump hold vdd           sg13_lv_pmos w=6.4u l=0.2u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u
 Xdmp2   hold dump hold vdd           sg13_lv_pmos w=4.5u l=0.4u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
