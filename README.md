@@ -22,7 +22,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | sigma of main and interpolated thresholds, 24 seeds (1) | 4 mV | 3.47 and 2.88 | | | met |
 | convert_jump and convert_jump_1msps, wrong codes after full-scale jumps | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met (own rows) |
 | sample_gate, gates of comparators 0 and 15 after full-scale steps, worst of both modes | 0.5 mV | 0.164 | 0.786 | 0.087 | open at slow, 10 MS/s (own row) |
-| sample_pedestal, pedestal at the gate, worst of both modes | 0.5 mV | 0.429 | 0.533 | 0.382 | open at slow, 1 MS/s (own row) |
+| sample_pedestal, pedestal at the gate, worst of both modes (3) | 0.5 mV | 0.398 | 0.486 | 0.474 | met (own row) |
 | clock_order, least gap between ordered clock edges | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
 | resolve, extracted slice (1) | 40 ns | | 10.18 | | met |
 | power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
@@ -33,6 +33,8 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 (1) From the CI run of commit 6499a96, before the isolation NMOS and the rejoin changed; the sigma figures are the worst of the 16 main (main threshold 12) and of the 15 interpolated thresholds (14), the sample standard deviation over the 24 seeds' figures, read from each seed's log. These rows were not rerun in the session runs.
 
 (2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, signed figures of the worst of slice positions 0 and 7.
+
+(3) From the sample bench on commit 3b2ca02, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
 
 The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 

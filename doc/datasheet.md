@@ -52,7 +52,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Supply and reference power | 10 MS/s | 116.8 | | | uW |
 | Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.47 | | | mV |
 | Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.88 | | | mV |
-| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | worst of both modes | 0.429 | 0.533 | 0.382 | mV |
+| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (6) | worst of both modes | 0.398 | 0.486 | 0.474 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.786 | 0.087 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
 | Comparator 0 decision on its threshold, from ckc rise (3) | 10 MS/s | 2.39 | 4.68 | 1.95 | ns |
@@ -69,6 +69,8 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 (4) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
 
 (5) From `signoff run signoff/latif_slice.toml` on commit 491ab95, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
+
+(6) Sample bench as in note (3), on commit 3b2ca02, after the NMOS hold-side dummy was refitted to 7.59 um. The worst points are at slow, 1 MS/s, 0.55 V (-0.486 mV) and at fast, 10 MS/s, 0.80 V (+0.474 mV).
 
 ### 4.1 Kickback
 
