@@ -331,8 +331,11 @@ the early rejoin; the taps sit within 1.8 mV of nominal when con falls at
 every corner (pair bench); the jump bench reads no wrong code at slow in
 either mode, against 22 with the early rejoin; and the power at tt is
 11.7 uW at 1 MS/s and 116.8 uW at 10 MS/s. The gate after the step down at
-slow in fast mode still lags by 0.79 mV (0.5 mV row), and the pedestal at
-slow at 1 MS/s is 0.53 mV (0.5 mV row); both stay open.
+slow in fast mode still lags by 0.79 mV, so the sample_gate row (0.5 mV)
+stays open. The pedestal at slow at 1 MS/s was 0.53 mV after the change; a
+7.59 um NMOS hold-side dummy (7.5 um before) brings the worst of both modes
+to 0.40, 0.49 and 0.47 mV at tt, slow and fast, with little room at either
+end of the fit.
 
 The tail device's gate is tied to vt, and a 4/0.13 um footer on ckc starts
 the tail current (DR13). The input pair is 16/0.5 um and the latch NMOS
