@@ -19,3 +19,5 @@ The sample bench gives the figures below at slow on the extracted slice (`signof
 | Gate error after full-scale steps | 0.851 | 0.786 | 0.182 | mV |
 
 The pin disturbance at 1.05 V is mostly the closing of the top plate, which the rejoin does not change. The gate error at slow in fast mode is the lag of gp after the step down to 0.55 V, where both isolation devices are weak, and it stays over the 0.5 mV of the sample_gate row (see interpolation-isolation-switch.md for the switch sizes).
+
+The NMOS hold-side dummy of latif_sample was then refitted from 7.5 to 7.59 um, which brings the worst pedestal of both modes to 0.40, 0.49 and 0.47 mV at tt, slow and fast (sample bench on commit 3b2ca02).
