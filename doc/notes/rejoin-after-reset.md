@@ -4,7 +4,7 @@
 
 **Cause.** Each decision pulls the isolated gates 130 to 190 mV down through Cgs as the tail falls. With the early rejoin the gates took that charge back from the hold node and the taps (121 fC at 0.55 V and 285 fC at 1.05 V from the hold node, sample bench at slow), and at the next CLK rise the reset lifted the tails, and with them the connected gates, the taps and the hold node. At slow, tap 8 fell 122 mV at the rejoin and rose 110 mV at the reset. The ladder takes such a kick back in its lowest mode, about R_total C_total / pi^2, some 22 ns at slow with about 320 fF on each tap, and the residue of the reset kick after the 54 ns to the next fall of con is of order 10 mV, largest at the middle of the ladder. It moves the main thresholds, and at the crossing runs it exceeds the 7.8 mV from a code centre to its threshold.
 
-**Fix.** con is now d3 alone: it falls after the sampling edge as before and rises with d3 after the next CLK rise, 2.2 ns after ckc has fallen and 1.3 ns after ph1 has risen (clock bench at tt). The gates stay isolated through the decision and the reset, so the rise of the tail at the reset undoes the pull of its fall, and each gate rejoins close to the value that it left. The rejoin delay and its capacitor are gone from latif_clock. The clock bench orders the rejoin after the reset (gap_reset_rejoin_ns in clock_order), and the sample bench now takes the kickback as the charge that the pin's source delivers in the track phase at a constant input.
+**Fix.** con is now d3 alone: it falls after the sampling edge as before and rises with d3 after the next CLK rise, 2.2 ns after ckc has fallen and 1.3 ns after ph1 has risen (clock bench at tt). The gates stay isolated through the decision and the reset, so the rise of the tail at the reset undoes the pull of its fall, and each gate rejoins close to the value that it left. This is the order of the first cut (DR5), which the early rejoin had replaced so that the gates would have most of the period to recover from the decision's pull (DR12); with the rejoin after the reset there is little left to recover from. The rejoin delay and its capacitor are gone from latif_clock. The clock bench orders the rejoin after the reset (gap_reset_rejoin_ns in clock_order), and the sample bench now takes the kickback as the charge that the pin's source delivers in the track phase at a constant input.
 
 The sample bench gives the figures below at slow on the extracted slice (`signoff sim signoff/latif.toml sample --corner slow --at fast=F`), before (early rejoin) and after.
 
