@@ -120,7 +120,46 @@ The table gives, for each threshold, the sample standard deviation over the 8 se
 
 All figures are in mV. The worst main sigma is 3.56 mV (threshold 14) and the worst interpolated sigma is 3.36 mV (threshold 8), against 3.47 and 2.88 mV in fast mode on 24 seeds with the extracted slice (section 4 of the datasheet). The largest single offsets are +8.54 mV at main thresholds 13 (seed 6) and 14 (seed 4) and +7.81 mV at interpolated threshold 0 (seed 5). The interpolated thresholds 0 to 3 sit 2.8 to 5.1 mV high on average, which is the known systematic offset of the bottom pairs and not mismatch. The bench's cells are 0.49 mV, which adds about 0.14 mV rms to each offset. With 8 seeds the sample sigma itself spreads by about 27 % (one sigma), so the upper main figures meet the 4 mV limit as measured but do not show that the true sigma lies below it.
 
-## 5. Runs not made
+## 5. Reruns after the switch and rejoin changes
+
+The isolation NMOS then went to 0.75/0.4 um, the gates to a rejoin after the reset, and the NMOS hold-side dummy to 7.59 um (rejoin-after-reset.md). The three recorded runs were made again with the same make targets, in the same conditions as section 1, with the commits named below. Sections 2 to 4 keep the first runs.
+
+### 5.1 Crossings
+
+`make crossings SWEEP_JOBS=5` on commit 0c319a2, in fast mode. The pedestal misses its 0.5 mV at all three crossings, and the rest meet their rows. The convert run at ff with wcs passives, which read 20 codes one low with the early rejoin, now reads every code right.
+
+| Figure | Limit | ff_low | ss_bcs | ff_wcs | Unit |
+|---|---|---|---|---|---|
+| sample.gate_error_mv | at most 0.5 | 0.049 | 0.154 | 0.104 | mV |
+| sample.pedestal_mv | at most 0.5 | **0.885** | **0.519** | **0.620** | mV |
+| clock.min_gap_ns | at least 0.3 | 0.637 | 0.547 | 0.497 | ns |
+| resolve.valid_ns | at most 40 | 6.306 | 7.019 | 4.838 | ns |
+| resolve.wrong_outputs | 0 | 0 | 0 | 0 | |
+| convert.code_error_lsb | at most 1 | 0 | 0 | 0 | LSB |
+
+The sample bench's other figures at the crossings are listed below.
+
+| Figure | ff_low | ss_bcs | ff_wcs | Unit |
+|---|---|---|---|---|
+| Pedestal at 0.55 V | +0.730 | -0.077 | +0.520 | mV |
+| Pedestal at 0.80 V | +0.228 | +0.240 | +0.620 | mV |
+| Pedestal at 1.05 V | -0.885 | -0.519 | -0.252 | mV |
+| Charge from the source in one conversion, 0.55 V | -18.3 | -8.0 | -42.0 | fC |
+| Charge from the source in one conversion, 1.05 V | +25.5 | +17.5 | +21.1 | fC |
+| Pin disturbance behind 1 kOhm and 2 pF, 0.55 V | 5.1 | 3.4 | 10.7 | mV |
+| Pin disturbance behind 1 kOhm and 2 pF, 1.05 V | 9.0 | 7.6 | 6.6 | mV |
+
+At 1.05 V the pedestal at ff_low and ss_bcs is still the low-supply miss of section 2.1. At ff_wcs and at 0.55 V at ff_low it is now positive and over 0.5 mV. The dummy was refitted at the sign-off corners only, where the fit has 14 and 26 uV of room at its ends (datasheet, section 4). How much of the change at the crossings comes from the refit and how much from the rejoin change was not separated.
+
+### 5.2 FAST toggle
+
+`make fast-toggle` on commit 9741f34 (NMOS hold-side dummy still 7.5 um). Both figures are 0 LSB: the first code after each change left out, and every code.
+
+### 5.3 Mismatch at 1 MS/s
+
+`make mismatch-1msps` on commit 9741f34 (NMOS hold-side dummy still 7.5 um, which moves every threshold alike and not its spread), seeds 1 to 8, 30 conversions and 405 to 490 CPU seconds a seed. The worst main sigma is 4.14 mV (main threshold 15), over the 4 mV of the row, and the worst interpolated sigma is 3.33 mV (threshold 9); the other 30 meet 4 mV. Main threshold 15 reads +10.99 mV on seed 7 and within 3.7 mV on the other seven; without seed 7 its sigma would be 2.2 mV. It is the top comparator, whose pair is in triode near 1.03 V, so that its latch's mismatch reaches the input at a gain near one (mismatch-top-comparators.md).
+
+## 6. Runs not made
 
 The following were not run, and no figure in this record stands for them.
 
