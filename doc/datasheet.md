@@ -92,7 +92,7 @@ The isolation switches move gp and gm by different amounts when con falls, becau
 
 The held value follows the pin at the fall of ph1e. With ramps of 2 mV/ns at the input, the effective sampling instant lies within 0.12 ns of that edge at tt and fast for inputs of 0.65, 0.80 and 0.95 V. At the slow corner it moves from 1.35 ns before the edge at 0.65 V to 0.12 ns after it at 0.95 V, because the top-plate switch is weakest near 0.65 V there.
 
-Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md on an earlier commit.
+Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
 
 ## 5. Blocks
 
