@@ -57,9 +57,10 @@ Xck2n   ckc ckcb vss vss             sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p
 * CLK rise, 2 ns after ckc has fallen. The gates stay isolated through the
 * decision and the reset, so the pull of the falling tail on each isolated
 * gate during the decision is undone by its rise at the reset before the gate
-* rejoins: the 16 gates then take about 1 fC from the hold node and the taps,
-* where a rejoin straight after the decision took 0.29 pC at 1.05 V and
-* left the taps a residue of the reset kick to recover.
+* rejoins. With the top plate closing, the input then gives 7 to 45 fC in a
+* conversion (sample bench), where a rejoin straight after the decision took
+* up to 0.29 pC from the hold node at slow and left the taps a residue of the
+* reset kick to recover.
 Xcr1p   cnb d3 vdd vdd               sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xcr1n   cnb d3 vss vss               sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 32 isolation switch gates and 60 fF of wire on each of con and conb
