@@ -17,24 +17,26 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert, code error over the staircase, both modes (1) | 1 LSB | 1 | 1 | 0 | met |
+| convert, code error over the staircase, both modes (1) | 1 LSB | 0 | 0 | 0 | met |
 | interpolation, worst interpolated threshold from its tap midpoint, VIN-referred | 3 mV | 5.13 | 5.25 | 5.84 | open |
-| sigma of main and interpolated thresholds, 24 seeds (1) | 4 mV | 3.47 and 2.88 | | | met |
+| sigma of main and interpolated thresholds, 24 seeds (1) | 4 mV | 3.49 and 2.78 | | | met |
 | convert_jump and convert_jump_1msps, wrong codes after full-scale jumps | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met (own rows) |
 | sample_gate, gates of comparators 0 and 15 after full-scale steps, worst of both modes | 0.5 mV | 0.164 | 0.786 | 0.087 | open at slow, 10 MS/s (own row) |
 | sample_pedestal, pedestal at the gate, worst of both modes (3) | 0.5 mV | 0.398 | 0.486 | 0.474 | met (own row) |
 | clock_order, least gap between ordered clock edges | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
-| resolve, extracted slice (1) | 40 ns | | 10.18 | | met |
+| resolve, extracted slice (1) | 40 ns | | 8.79 | | met |
 | power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
-| tcomp_offset, extracted time comparator (latif_tcomp configuration) (1) | 1 ps | 0.40 | 0.13 | 0.48 | met |
+| tcomp_offset, extracted time comparator (latif_tcomp configuration) (4) | 1 ps | 0.40 | 0.13 | 0.48 | met |
 | slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
 | model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
 
-(1) From the CI run of commit 6499a96, before the isolation NMOS and the rejoin changed; the sigma figures are the worst of the 16 main (main threshold 12) and of the 15 interpolated thresholds (14), the sample standard deviation over the 24 seeds' figures, read from each seed's log. These rows were not rerun in the session runs.
+(1) From the final CI run (`.ci/run` on a clean clone of commit d707389, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
 
 (2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, signed figures of the worst of slice positions 0 and 7.
 
-(3) From the sample bench on commit 3b2ca02, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
+(4) From `signoff run signoff/latif_tcomp.toml` in the final CI run, SIGNOFF PASS, with its planted layout fault caught.
+
+(3) From the sample bench on commit 3b2ca02 and again in the final CI run, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
 
 The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 
@@ -42,15 +44,16 @@ The benches cost the following CPU time. ngspice ran single-threaded with reltol
 
 | Bench | Conversions a run | CPU seconds a run | Source |
 |---|---|---|---|
-| pair | 42 (26 on latif_array, 16 on latif_core) | 1021 to 1100 | session runs, three corners |
-| mismatch | 30 | 560 to 735 | CI run of 6499a96, 40 seeds |
+| pair | 42 (26 on latif_array, 16 on latif_core) | 781 to 938 | final CI run, three corners |
+| resolve | | 533 | final CI run, slow |
+| mismatch | 30 | 485 to 544 | final CI run, 40 seeds |
 | convert | | 850 to 1005 | CI run of 6499a96 |
 | jump | | 685 to 793 | CI run of 6499a96 |
 | power | | about 590 | CI run of 6499a96 |
 | sample | | 214 to 255 | CI run of 6499a96 |
 | clock | | 74 to 93 | CI run of 6499a96 |
 
-The CI run after the previous hand-in (commit 8cb1a40, the same benches) took 5979 s, about 100 minutes, on 8 cores, against the 60 minutes planned.
+The final CI run took 4484 s on 8 cores (the one after the previous hand-in took 5979 s), against the 60 minutes planned. In it the pair bench took 781 to 938 CPU seconds a corner, the mismatch bench 485 to 544 s a seed and resolve 533 s.
 
 ## 2. Use
 

@@ -42,16 +42,16 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 | Parameter | Condition | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Code error, 32-step staircase at code centres (1) | 1 MS/s and 10 MS/s | 1 | 1 | 0 | LSB |
+| Code error, 32-step staircase at code centres (1) | 1 MS/s and 10 MS/s | 0 | 0 | 0 | LSB |
 | Wrong codes after full-scale jumps | 1 MS/s and 10 MS/s | 0 | 0 | 0 | |
 | Worst interpolated threshold from tap midpoint, VIN-referred (2) | 10 MS/s | 5.13 | 5.25 | 5.84 | mV |
 | Worst interpolated threshold from tap midpoint, on the array's inputs (2) | 10 MS/s | 4.63 | 4.97 | 4.75 | mV |
 | Taps from nominal when con falls (2) | 10 MS/s | -0.74 to +1.35 | +0.24 to +1.22 | -1.78 to +1.46 | mV |
-| Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 10.18 | | ns |
+| Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 8.79 | | ns |
 | Supply and reference power | 1 MS/s | 11.7 | | | uW |
 | Supply and reference power | 10 MS/s | 116.8 | | | uW |
-| Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.47 | | | mV |
-| Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.88 | | | mV |
+| Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.49 | | | mV |
+| Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.78 | | | mV |
 | S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (6) | worst of both modes | 0.398 | 0.486 | 0.474 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.786 | 0.087 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
@@ -60,7 +60,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Time comparator offset, ready skew at which tc changes (4) | extracted | 0.40 | 0.13 | 0.48 | ps |
 | Interpolated threshold of the slice alone, worst of positions 0 and 7 (5) | extracted | 2.91 | 4.41 | -2.72 | mV |
 
-(1) From the CI run of commit 6499a96, before the isolation NMOS went to 0.75/0.4 um and the gates to a rejoin after the reset; not rerun on commit 98f9819. The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench, on the extracted slice.
+(1) From the final CI run (`.ci/run` on a clean clone of commit d707389). The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench at tt, on the extracted slice. The 8 seeds that the same run drew at slow and fast gave a worst main sigma of 4.82 mV at slow and 3.91 mV at fast (main threshold 15, the top comparator) and a worst interpolated sigma of 2.78 and 3.13 mV.
 
 (2) Pair bench, 42 conversions a corner. Each interpolated threshold is referred to the midpoint of its two taps as read when con falls.
 
