@@ -339,9 +339,9 @@ end of the fit.
 
 The tail device's gate is tied to vt, and a 4/0.13 um footer on ckc starts
 the tail current (DR13). The input pair is 16/0.5 um and the latch NMOS
-4/0.4 um, grown by width (DR23). Every sigma row was met at 24 seeds at tt in
-the CI run before the switch and rejoin changes (worst main 3.47 mV, worst
-interpolated 2.88 mV, extracted slice).
+4/0.4 um, grown by width (DR23). Every sigma row is met at 24 seeds at tt in
+the final CI run (worst main 3.49 mV, worst interpolated 2.78 mV, extracted
+slice); on the 8 seeds at slow main threshold 15 reaches 4.82 mV.
 
 The interpolated thresholds still run from +5.1 to +5.8 mV at the bottom
 pairs to -1.4 to -2.9 mV at pair 14 (pair bench at tt, slow and fast), a
