@@ -16,7 +16,7 @@ import subprocess
 import sys
 
 from latif.ngspice import ERROR_PATTERN
-from latif.rig import ROOT, comparator_node, corner_from_environment
+from latif.rig import ROOT, _stdcells, comparator_node, corner_from_environment
 
 DECK = ROOT / "benches" / "sample.sp"
 FIGURES = ("gate_error_mv", "pedestal_mv")
@@ -44,7 +44,7 @@ def rewrite(corner, text):
 
 def deck(corner):
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    cells = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells = _stdcells()
     models = sorted((kit / "libs.tech/ngspice/osdi").glob("*.osdi"))
     body = rewrite(corner, DECK.read_text())
     if not body.rstrip().endswith(".end"):
