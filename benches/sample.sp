@@ -122,9 +122,10 @@ Vsrc vsrc 0 pwl(0 0.55
 * ============================================================================
 * The gates rejoin after the reset, once the top plate has closed, so the
 * charge that they take comes from the pin. At a constant input the pin's
-* capacitor and C_H end the track phase where they began, and the charge
-* that the source delivers through 1 kOhm in the track phase is what the 16
-* gates and the closing top plate take in one conversion.
+* capacitor ends the track phase where it began, and the charge that the
+* source delivers through 1 kOhm in the track phase is what the input gives
+* in one conversion: the isolation switches' charge left on C_H when con
+* last fell, the rejoin of the 16 gates and the closing top plate.
 .meas tran q_055 integ i(Vsrc) from={2*per} to={2*per+per/2-5n}
 .meas tran q_105 integ i(Vsrc) from={5*per} to={5*per+per/2-5n}
 .meas tran kick_charge_055_fc param='-q_055*1e15'

@@ -74,7 +74,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 ### 4.1 Kickback
 
-The gates rejoin after the reset, once the top plate has closed, so the charge that they take comes from the source at the pin. The table gives the charge that the source delivers through 1 kOhm in one track phase at a constant input (the 16 gates and the closing top plate; the pin's 2 pF and C_H end the phase where they began), the largest disturbance of the pin behind 1 kOhm and 2 pF, and the change of taps 0 and 15 from the end of one hold phase to the next fall of con, from the sample bench runs of note (3), worst of the two modes. The source impedance assumed is 1 kOhm with 2 pF at the pin.
+The gates rejoin after the reset, once the top plate has closed, so the charge that they take comes from the source at the pin. The table gives the charge that the source delivers through 1 kOhm in one track phase at a constant input (the isolation switches' charge left on C_H when con last fell, the rejoin of the 16 gates and the closing top plate; the pin's 2 pF ends the phase where it began), the largest disturbance of the pin behind 1 kOhm and 2 pF, and the change of taps 0 and 15 from the end of one hold phase to the next fall of con, from the sample bench runs of note (3), worst of the two modes. The source impedance assumed is 1 kOhm with 2 pF at the pin.
 
 | Parameter | Input | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
