@@ -1,0 +1,230 @@
+# -----------------------------------------------------------------------------
+# latif/model.py
+# Parameters and Icarus runs of the real-number model
+# -----------------------------------------------------------------------------
+"""The SystemVerilog model's parameter file, and its two testbenches.
+
+Times are written in ns and voltages in V, as the model reads them.
+"""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy
+
+from latif import sine
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "latif_model.sv"
+ENCODER = ROOT / "rtl" / "latif_encoder.sv"
+
+# Coherent record at 10 MS/s, bin 2047 of 4096 (4.9976 MHz)
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2047
+SINE_PERIOD_NS = 100.0
+
+# Icarus runs of a few seconds; a hung run is an error
+TIMEOUT = 600
+
+
+class ModelError(RuntimeError):
+    """The model could not be built or run, or printed something unexpected."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Side:
+    """Decision time strobe + tau ln(vdd / (gain |d|)), in ns."""
+
+    strobe: float
+    tau: float
+    gain: float
+
+    def time(self, difference, vdd):
+        return self.strobe + self.tau * math.log(vdd / (self.gain * max(abs(difference), 1e-6)))
+
+
+@dataclasses.dataclass(frozen=True)
+class Comparator:
+    tap: float
+    offset: float
+    below: Side
+    above: Side
+
+    @property
+    def threshold(self):
+        return self.tap + self.offset
+
+    def time(self, volts, vdd):
+        difference = volts - self.threshold
+        return (self.above if difference > 0 else self.below).time(difference, vdd)
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    vdd: float
+    vrefn: float
+    vrefp: float
+    comparators: tuple
+    timecomp: tuple = (0.0,) * 15
+    sample_tau: float = 0.5
+    pedestal: float = 0.0
+    pedestal_slope: float = 0.0
+
+    def __post_init__(self):
+        if len(self.comparators) != 16 or len(self.timecomp) != 15:
+            raise ValueError("16 comparators and 15 time comparators are needed")
+        values = [self.vdd, self.vrefn, self.vrefp, self.sample_tau, self.pedestal, self.pedestal_slope, *self.timecomp]
+        for comparator in self.comparators:
+            values += [comparator.tap, comparator.offset]
+            for side in (comparator.below, comparator.above):
+                values += [side.strobe, side.tau, side.gain]
+                if not (side.tau > 0 and side.gain > 0):
+                    raise ValueError(f"tau and gain must be positive, not {side}")
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError("parameters hold NaN or inf")
+        if self.sample_tau <= 0:
+            raise ValueError("sample_tau must be positive")
+
+    @property
+    def lsb(self):
+        return (self.vrefp - self.vrefn) / 32
+
+    def write(self, path):
+        lines = [
+            "# latif_model parameters, written by latif/model.py",
+            f"supply     {self.vdd!r}",
+            f"reference  {self.vrefn!r} {self.vrefp!r}",
+            f"sampler    {self.sample_tau!r} {self.pedestal!r} {self.pedestal_slope!r}",
+            "# comparator j tap offset  strobe tau gain (below)  strobe tau gain (above)",
+        ]
+        for j, comparator in enumerate(self.comparators):
+            below, above = comparator.below, comparator.above
+            lines.append(f"comparator {j} {comparator.tap!r} {comparator.offset!r} "
+                         f"{below.strobe!r} {below.tau!r} {below.gain!r} "
+                         f"{above.strobe!r} {above.tau!r} {above.gain!r}")
+        lines += [f"timecomp {j} {offset!r}" for j, offset in enumerate(self.timecomp)]
+        pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ideal(vdd=1.2, vrefn=0.55, vrefp=1.05, side=Side(1.0, 0.1, 5.0), **others):
+    """Comparators on their nominal taps with no offset, all of one speed."""
+    lsb = (vrefp - vrefn) / 32
+    comparators = tuple(Comparator(vrefn + (2 * j + 1) * lsb, 0.0, side, side) for j in range(16))
+    return Parameters(vdd, vrefn, vrefp, comparators, **others)
+
+
+# --- Icarus ------------------------------------------------------------------
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise ModelError(f"{name} is not installed")
+    return path
+
+
+def _run(command, folder):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{command[0]} ran past {TIMEOUT} s") from None
+    if done.returncode != 0 or "FATAL" in done.stdout or "error" in done.stderr.lower():
+        raise ModelError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def _build(folder, top, sources):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{top}.vvp"
+    _run([_tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, sources)], folder)
+    return image
+
+
+def _simulate(parameters, folder, top, sources, plusargs):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = _build(folder, top, sources)
+    path = folder / f"{top}.parameters"
+    parameters.write(path)
+    output = _run([_tool("vvp"), "-n", str(image), f"+model={path}", *plusargs], folder)
+    (folder / f"{top}.log").write_text(output)
+    return output
+
+
+def thresholds(parameters, folder):
+    """The model's 31 thresholds at VIN, located by converting, in V."""
+    output = _simulate(parameters, folder, "latif_model_thresholds",
+                       [MODEL, ROOT / "model" / "latif_model_thresholds.sv"], [])
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"threshold (\d+) (\S+) (\S+)", line.strip())
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    if sorted(found) != list(range(1, 32)):
+        raise ModelError(f"the model printed thresholds {sorted(found)}, not 1 to 31")
+    levels = numpy.array([found[k] for k in range(1, 32)])
+    if not numpy.all(numpy.isfinite(levels)):
+        raise ModelError("a model threshold is not finite")
+    return levels
+
+
+def sine_codes(parameters, folder, samples=SINE_SAMPLES, cycles=SINE_CYCLES, amplitude=None):
+    """Codes of a coherent sine through the model and the encoder RTL."""
+    plusargs = [f"+samples={samples}", f"+cycles={cycles}", f"+period={SINE_PERIOD_NS}"]
+    if amplitude is not None:
+        plusargs.append(f"+amplitude={amplitude!r}")
+    output = _simulate(parameters, folder, "latif_model_sine",
+                       [MODEL, ENCODER, ROOT / "model" / "latif_model_sine.sv"], plusargs)
+    codes = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"code (\d+) (\d+)", line.strip())
+        if match:
+            codes[int(match.group(1))] = int(match.group(2))
+    if sorted(codes) != list(range(samples)):
+        raise ModelError(f"the model printed {len(codes)} codes, not {samples}")
+    return numpy.array([codes[n] for n in range(samples)])
+
+
+def sndr(parameters, folder):
+    """SNDR in dB of the model's codes for a full-scale sine near Nyquist."""
+    codes = sine_codes(parameters, folder)
+    return sine.sndr_db(codes, SINE_CYCLES, expected_samples=SINE_SAMPLES), codes
+
+
+def interpolated_threshold(parameters, j):
+    """Where comparators j and j + 1 tie, by bisection in Python, in V."""
+    low = parameters.comparators[j].threshold
+    high = parameters.comparators[j + 1].threshold
+    if high <= low:
+        raise ValueError(f"main thresholds {j} and {j + 1} are not rising")
+
+    def faster(volts):
+        return (parameters.comparators[j].time(volts, parameters.vdd) + parameters.timecomp[j]
+                < parameters.comparators[j + 1].time(volts, parameters.vdd))
+
+    for _ in range(60):
+        middle = (low + high) / 2
+        if faster(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def timecomp_offset_for(parameters, j, volts):
+    """The time offset of time comparator j that puts its threshold at volts."""
+    vdd = parameters.vdd
+    return parameters.comparators[j + 1].time(volts, vdd) - parameters.comparators[j].time(volts, vdd)
+
+
+def environment_folder(name):
+    """A scratch folder for the model under the bench's own folder."""
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        raise SystemExit("SIGNOFF_DIR is not set; run this bench through signoff")
+    return pathlib.Path(base) / name
