@@ -18,6 +18,12 @@ switches have opened, on the core against the same on the array at the same
 input. It holds the sample-and-hold's pedestal and the part of the
 isolation switches' charge that differs between a floating hold node and a
 driven input, which the split inputs of the array cannot show.
+
+The same run characterises the model: before the pair passes the array
+locates its 16 main thresholds and sweeps every comparator about its own,
+the core adds a full-scale step for the sampler, and the time comparator's
+skew search gives its offset. The model's interpolated thresholds are then
+held to those located on the array, at the comparators' inputs.
 """
 
 import dataclasses
@@ -26,6 +32,7 @@ import time
 
 import numpy
 
+from latif import characterise, model
 from latif.bisect import Target, conversions, locate
 from latif.measure import worst
 from latif.rig import ArrayRig, CoreRig, INTERP, corner_from_environment
@@ -57,8 +64,10 @@ def main():
 
     # Interpolated thresholds on the array
     groups = passes(corner)
-    budget = sum(conversions(group, STEPS) + 1 for group in groups)
+    budget = sum(conversions(group, STEPS) + 1 for group in groups) + characterise.array_conversions()
+    decisions = characterise.Decisions(corner.vdd)
     with ArrayRig(corner, corner.folder / "pair_array.log", budget) as rig:
+        mains = characterise.array_pass(rig, corner, decisions)
         for group in groups:
             # Comparators 0 and 15 sit out the odd pass, one LSB above their taps.
             idle = {f"vs{j}": corner.threshold(2 * j + 1) + corner.lsb for j in range(16)}
@@ -104,7 +113,9 @@ def main():
     # Transfer at each located threshold, in rising order
     hold = numpy.zeros(15)
     shift = numpy.zeros(15)
-    with CoreRig(corner, corner.folder / "pair_core.log", 16, start=located["interp0"]) as rig:
+    with CoreRig(corner, corner.folder / "pair_core.log", 16 + characterise.sampler_conversions(),
+                 start=corner.threshold(1)) as rig:
+        sample_tau, sample_pedestal, sample_slope = characterise.sampler_pass(rig, corner)
         rig.convert({"vsrc": located["interp0"]})
         for j in range(15):
             rig.convert({"vsrc": located[f"interp{j}"]})
@@ -123,6 +134,16 @@ def main():
         taps.setdefault(j, []).append(tap_sums[j][0])
         taps.setdefault(j + 1, []).append(tap_sums[j][1])
 
+    # Model on this run's parameters, at the comparators' inputs
+    taps = [corner.threshold(2 * j + 1) for j in range(16)]
+    comparators, fits = characterise.comparators(decisions, mains, taps)
+    offset = characterise.timecomp_offset(corner, corner.folder / "tcomp")
+    parameters = model.Parameters(corner.vdd, corner.vrefn, corner.vrefp, comparators, (offset,) * 15,
+                                  sample_tau, sample_pedestal, sample_slope)
+    levels = model.thresholds(parameters, corner.folder / "model")
+    held = levels + sample_pedestal + sample_slope * (levels - (corner.vrefp + corner.vrefn) / 2)
+    agreement = held[1::2] - interp
+
     # Figures
     for j in range(16):
         print(f"tap_{j:02d}_mv = {(numpy.mean(taps[j]) - corner.threshold(2 * j + 1)) * 1e3:.4f}")
@@ -133,6 +154,15 @@ def main():
         print(f"gate_shift_{j:02d}_mv = {shift[j] * 1e3:.4f}")
     print(f"interp_error_mv = {abs(worst(vin - middle)) * 1e3:.4f}")
     print(f"interp_hold_error_mv = {abs(worst(interp - middle)) * 1e3:.4f}")
+    for j in range(15):
+        print(f"model_interp_{j:02d}_mv = {(held[2 * j + 1] - middle[j]) * 1e3:.4f}")
+    every = [fit for pair in fits for fit in pair]
+    print(f"fit_residual_ps = {max(fit.residual_max for fit in every) * 1e3:.3f}")
+    print(f"tau_min_ps = {min(fit.side.tau for fit in every) * 1e3:.3f}")
+    print(f"tau_max_ps = {max(fit.side.tau for fit in every) * 1e3:.3f}")
+    print(f"timecomp_offset_ps = {offset * 1e3:.4f}")
+    print(f"sample_tau_ns = {sample_tau:.4f}")
+    print(f"agreement_mv = {abs(worst(agreement)) * 1e3:.4f}")
     print(f"conversions = {count}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     return 0

@@ -95,19 +95,22 @@ class Parameters:
         return (self.vrefp - self.vrefn) / 32
 
     def write(self, path):
+        def number(value):
+            return repr(float(value))
+
         lines = [
             "# latif_model parameters, written by latif/model.py",
-            f"supply     {self.vdd!r}",
-            f"reference  {self.vrefn!r} {self.vrefp!r}",
-            f"sampler    {self.sample_tau!r} {self.pedestal!r} {self.pedestal_slope!r}",
+            f"supply     {number(self.vdd)}",
+            f"reference  {number(self.vrefn)} {number(self.vrefp)}",
+            f"sampler    {number(self.sample_tau)} {number(self.pedestal)} {number(self.pedestal_slope)}",
             "# comparator j tap offset  strobe tau gain (below)  strobe tau gain (above)",
         ]
         for j, comparator in enumerate(self.comparators):
             below, above = comparator.below, comparator.above
-            lines.append(f"comparator {j} {comparator.tap!r} {comparator.offset!r} "
-                         f"{below.strobe!r} {below.tau!r} {below.gain!r} "
-                         f"{above.strobe!r} {above.tau!r} {above.gain!r}")
-        lines += [f"timecomp {j} {offset!r}" for j, offset in enumerate(self.timecomp)]
+            values = [comparator.tap, comparator.offset, below.strobe, below.tau, below.gain,
+                      above.strobe, above.tau, above.gain]
+            lines.append(f"comparator {j} " + " ".join(number(value) for value in values))
+        lines += [f"timecomp {j} {number(offset)}" for j, offset in enumerate(self.timecomp)]
         pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -162,7 +165,7 @@ def thresholds(parameters, folder):
                        [MODEL, ROOT / "model" / "latif_model_thresholds.sv"], [])
     found = {}
     for line in output.splitlines():
-        match = re.fullmatch(r"threshold (\d+) (\S+) (\S+)", line.strip())
+        match = re.fullmatch(r"threshold (\d+) (\S+) (\S+)( edge)?", line.strip())
         if match:
             found[int(match.group(1))] = float(match.group(2))
     if sorted(found) != list(range(1, 32)):

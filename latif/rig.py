@@ -182,6 +182,26 @@ class _Rig:
         rise = crossing(*self.trace(self.ckc, fall, start + self.corner.period / 4), self.corner.vdd / 2, rising=True)
         return self.session.values(nodes, (fall + rise) / 2)
 
+    def decision_times(self):
+        """Strobe and ready times of the last conversion, from the CLK fall.
+
+        The strobe is the rise of ckc. A comparator whose ready has not risen
+        by the read time gets None.
+        """
+        start = self.sample_time()
+        fall = crossing(*self.trace("clk", start - self.corner.period / 8, start + self.corner.period / 4),
+                        self.corner.vdd / 2, rising=False)
+        strobe = crossing(*self.trace(self.ckc, fall, start + self.corner.period / 4), self.corner.vdd / 2, rising=True)
+        stop = self.strobe_time()
+        times = []
+        for node in self.readies:
+            moments, data = self.trace(node, strobe, stop)
+            if data[-1] < self.corner.vdd / 2:
+                times.append(None)
+            else:
+                times.append(crossing(moments, data, self.corner.vdd / 2, rising=True) - fall)
+        return strobe - fall, times
+
     def gates(self, j):
         """Saved names of the gates (gp, gm) of main comparator j."""
         return [f"{self.array}{comparator_node(self.corner, j, side)}" for side in ("gp", "gm")]
@@ -203,6 +223,7 @@ class CoreRig(_Rig):
     ckc = "xdut.ckc"
     array = "xdut.xarray."
     taps = [f"xdut.xarray.tap{j}" for j in range(16)]
+    readies = [f"xdut.xarray.rdy{j}" for j in range(16)]
 
     def __init__(self, corner, log, conversions, start=None):
         start = corner.threshold(16) if start is None else start
@@ -218,6 +239,7 @@ class CoreRig(_Rig):
             ".save " + " ".join(f"v({name})" for name in MAIN + INTERP),
             ".save v(clk) v(ckreg) v(xdut.con) v(xdut.ckc) v(xdut.hold) v(vin) " + " ".join(f"v({tap})" for tap in self.taps),
             ".save " + " ".join(f"v({self.array}{comparator_node(corner, j, side)})" for j in range(16) for side in ("gp", "gm")),
+            ".save " + " ".join(f"v({node})" for node in self.readies),
         ]
         super().__init__(corner, lines, ["vsrc"], log, conversions)
 
@@ -233,6 +255,7 @@ class ArrayRig(_Rig):
     ckc = "ckc"
     array = "xarray."
     taps = [f"xarray.tap{j}" for j in range(16)]
+    readies = [f"xarray.rdy{j}" for j in range(16)]
 
     def __init__(self, corner, log, conversions):
         lines = [
@@ -248,6 +271,7 @@ class ArrayRig(_Rig):
                       f"Rs{j} s{j} in{j} 1k",
                       f"Cs{j} in{j} 0 200f"]
         lines.append(".save " + " ".join(f"v({name})" for name in MAIN + INTERP))
-        lines.append(".save v(con) v(ckc) " + " ".join(f"v({tap})" for tap in self.taps))
+        lines.append(".save v(clk) v(con) v(ckc) " + " ".join(f"v({tap})" for tap in self.taps))
+        lines.append(".save " + " ".join(f"v({node})" for node in self.readies))
         lines.append(".save " + " ".join(f"v({self.array}{comparator_node(corner, j, side)})" for j in range(16) for side in ("gp", "gm")))
         super().__init__(corner, lines, [f"vs{j}" for j in range(16)], log, conversions)

@@ -71,6 +71,15 @@ module latif_model_thresholds;
                     low = middle;
             end
 
+            // An interpolated threshold whose tie lies outside its two main
+            // thresholds ends at one of them, and the code between is missing.
+            if (k % 2 == 0 && (low == below || high == above)) begin
+                $display("threshold %0d %.9f %.9f edge", k, (low + high) / 2, model.input_threshold(k));
+                continue;
+            end
+            if (low == below || high == above)
+                $fatal(1, "threshold %0d: search ended at a bracket edge", k);
+
             // Confirm with a conversion on each side
             convert(low, th, t);
             if (decided(k, th, t))
@@ -78,8 +87,6 @@ module latif_model_thresholds;
             convert(high, th, t);
             if (!decided(k, th, t))
                 $fatal(1, "threshold %0d: low above the located level", k);
-            if (low == below || high == above)
-                $fatal(1, "threshold %0d: search ended at a bracket edge", k);
 
             $display("threshold %0d %.9f %.9f", k, (low + high) / 2, model.input_threshold(k));
         end
