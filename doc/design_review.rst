@@ -83,8 +83,9 @@ configuration.
      - Bubble correction can erase comparator 0.
      - minor
      - th(-1) is taken as 1 and th(16) as 0.
-     - Encoder testbench of the build tests (codes 0 to 2 and 29 to 31); the
-       self-checking bench around the model is pending.
+     - Encoder testbench of the build tests (codes 0 to 2 and 29 to 31), and
+       the encoder bench around the model (row encoder_bench) at the ends of
+       the span and with single and double bubbles at every code.
    * - DR10
      - The model could not reproduce the common-mode skew.
      - serious

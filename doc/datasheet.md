@@ -92,6 +92,21 @@ The isolation switches move gp and gm by different amounts when con falls, becau
 
 The held value follows the pin at the fall of ph1e. With ramps of 2 mV/ns at the input, the effective sampling instant lies within 0.12 ns of that edge at tt and fast for inputs of 0.65, 0.80 and 0.95 V. At the slow corner it moves from 1.35 ns before the edge at 0.65 V to 0.12 ns after it at 0.95 V, because the top-plate switch is weakest near 0.65 V there.
 
+### 4.3 Encoder
+
+The encoder is verified in Icarus against the real-number model, by the encoder bench and the reset test of signoff/latif.toml, which have no corners. The table gives their figures from `signoff sim -j 1 signoff/latif.toml encoder_bench encoder_reset --corner tt`, on the model.
+
+| Parameter | Design | Value |
+|---|---|---|
+| Checks of the encoder bench, three parameter sets | RTL | 17502 |
+| Failed checks of the encoder bench, unknown codes included | RTL | 0 |
+| Checks of the reset test | RTL and gate netlist | 1664 |
+| Unknown outputs after the reset is asserted | RTL | 0 |
+| Unknown outputs after the reset is asserted | gate netlist on the kit's cell models | 0 |
+| Codes other than 0 while the reset is asserted | RTL and gate netlist | 0 |
+
+Each parameter set converts every code centre, inputs 5 uV either side of each of the 31 thresholds, the ends of the span and inputs beyond both references, single, double and split bubbles at every code centre, and 1300 random inputs, 300 of them with bubbles. The expected code comes from the model's own thresholds at VIN and appears at the first CLK rise after its sampling edge. A bubble can move the corrected transition to a pair that does not bracket the input, and that time comparator is then taken from the model's own race, because far from its threshold it follows the speeds of its two comparators and not VIN. The sets are the model's typical defaults and two mismatch draws (seeds 1 and 2) with comparator offset sigmas of 4 and 6 mV, time comparator offset sigmas of 20 and 50 ps, unequal comparator speeds and a pedestal. The reset test holds the reset with unknown and random inputs, lets the model drive the inputs before the release and then converts 400 random inputs.
+
 Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
 
 ## 5. Blocks
