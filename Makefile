@@ -16,7 +16,7 @@ CROSS_BENCHES := sample clock resolve convert
 # Two ngspice processes at most, because the cores are shared
 SWEEP_JOBS   := 2
 
-.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps
+.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps plots
 
 all: signoff
 
@@ -49,6 +49,12 @@ fast-toggle: build | $(SWEEP_LOGS)
 mismatch-1msps: build | $(SWEEP_LOGS)
 	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/mismatch_1msps $(SWEEPS) mismatch --corner tt --samples 8 --at fast=0 \
 	    2>&1 | tee $(SWEEP_LOGS)/mismatch-1msps.log
+
+# Datasheet plots from a recorded run's spec folder (characterise, pair and
+# mismatch), by default the last `make signoff`
+PLOT_RUN ?= build/signoff/latif/spec
+plots:
+	$(PYTHON) doc/figures/plots.py $(PLOT_RUN)
 
 $(SWEEP_LOGS):
 	mkdir -p $@
