@@ -16,7 +16,7 @@ CROSS_BENCHES := sample clock resolve convert
 # Two ngspice processes at most, because the cores are shared
 SWEEP_JOBS   := 2
 
-.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps
+.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise
 
 all: signoff
 
@@ -49,6 +49,39 @@ fast-toggle: build | $(SWEEP_LOGS)
 mismatch-1msps: build | $(SWEEP_LOGS)
 	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/mismatch_1msps $(SWEEPS) mismatch --corner tt --samples 8 --at fast=0 \
 	    2>&1 | tee $(SWEEP_LOGS)/mismatch-1msps.log
+
+# Noise estimate from .noise at the sign-off corners, one ngspice at a time
+# Each corner folder gets the kit libraries, temperature and supplies of the
+# signoff header, and a .spiceinit that loads the kit's OSDI models.
+NOISE_LOGS    := build/noise
+NOISE_MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+NOISE_OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+NOISE_CORNERS := tt slow fast
+noise_tt      := mos_tt res_typ cap_typ hbt_typ dio_tt 27  1.2
+noise_slow    := mos_ss res_wcs cap_wcs hbt_wcs dio_ss -40 1.08
+noise_fast    := mos_ff res_bcs cap_bcs hbt_bcs dio_ff 85  1.32
+
+noise:
+	mkdir -p $(NOISE_LOGS)
+	set -o pipefail; { status=0; for corner in $(NOISE_CORNERS); do \
+		folder=$(NOISE_LOGS)/$$corner; mkdir -p $$folder; \
+		set -- $$(case $$corner in tt) echo $(noise_tt);; slow) echo $(noise_slow);; fast) echo $(noise_fast);; esac); \
+		{ echo "* $$corner: $$1, $$7 V, $$6 C, res $$2, cap $$3"; \
+		  echo ".lib $(NOISE_MODELS)/cornerMOSlv.lib $$1"; \
+		  echo ".lib $(NOISE_MODELS)/cornerMOShv.lib $$1"; \
+		  echo ".lib $(NOISE_MODELS)/cornerRES.lib $$2"; \
+		  echo ".lib $(NOISE_MODELS)/cornerCAP.lib $$3"; \
+		  echo ".lib $(NOISE_MODELS)/cornerHBT.lib $$4"; \
+		  echo ".lib $(NOISE_MODELS)/cornerDIO.lib $$5"; \
+		  echo ".temp $$6"; \
+		  echo ".param vdd=$$7 vrefp=1.05 vrefn=0.55"; } > $$folder/noise_corner.spice; \
+		{ echo "set ng_nomodcheck"; \
+		  for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(NOISE_OSDI)/$$model.osdi"; done; \
+		  echo "setcs sourcepath = ( \$$sourcepath $(CURDIR) )"; } > $$folder/.spiceinit; \
+		(cd $$folder && ngspice -b $(CURDIR)/benches/noise.sp > noise.log 2>&1) || status=1; \
+		grep -q "^worst_uv = " $$folder/noise.log || status=1; \
+		echo "== $$corner"; grep -E "^[a-z0-9_]+ = " $$folder/noise.log; \
+	done; exit $$status; } 2>&1 | tee $(NOISE_LOGS)/noise.log
 
 $(SWEEP_LOGS):
 	mkdir -p $@
