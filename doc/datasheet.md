@@ -109,6 +109,24 @@ Each parameter set converts every code centre, inputs 5 uV either side of each o
 
 Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
 
+### 4.4 Noise
+
+The input-referred noise is an estimate from ngspice .noise analyses, since ngspice has no periodic noise analysis and its devices make no noise in transient. The track path of latif_core (1 kOhm and 2 pF source, top-plate switch on, hold capacitor and the 16 comparator gates) is analysed with CLK held high, and each output noise is integrated from 1 kHz to 100 GHz. The input pair of a comparator is linearised in compare, its drain noise is referred to the input by the .ac gain at the same point, and the white floor of that density is taken over the noise bandwidth 1/(2 T_int) of a boxcar integrator, where T_int (0.30 to 0.64 ns) is the integration time read from a transient. Flicker noise is left out. The kit's rhigh model makes exactly 4kTR and no flicker noise in .noise.
+
+The table gives each figure for the worse of comparators 0 and 15, taken row by row, in fast mode, from `make noise` on commit 640da6c (recorded runs, section 6). The S/H figure is taken across the hold capacitor and matches kT/C of C_H within 4 %. The comparator gates hold the S/H and tap noise as the isolation switches sample them onto 60 fF, so the total is formed from the two gates and the input pair. The sum of the three contributions leaves out what the isolation switches add.
+
+| Contribution | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| S/H, sampled on the hold capacitor | 58 | 49 | 67 | uV rms |
+| Ladder tap | 273 | 233 | 306 | uV rms |
+| Comparator input pair over 1/(2 T_int) | 538 | 799 | 548 | uV rms |
+| Sum of the three, rss | 587 | 827 | 605 | uV rms |
+| Total at the comparator, both gates and input pair, rss | 649 | 855 | 693 | uV rms |
+| Total | 0.042 | 0.055 | 0.044 | LSB |
+| SNDR loss against an ideal 5-bit quantizer | 0.09 | 0.15 | 0.10 | dB |
+
+The SNDR loss is 10 log10(1 + 12 (noise/LSB)^2), which is negligible next to the quantization noise of 4.5 mV rms.
+
 ## 5. Blocks
 
 The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_cmim.

@@ -159,7 +159,33 @@ At 1.05 V the pedestal at ff_low and ss_bcs is still the low-supply miss of sect
 
 `make mismatch-1msps` on commit 9741f34 (NMOS hold-side dummy still 7.5 um, which moves every threshold alike and not its spread), seeds 1 to 8, 30 conversions and 405 to 490 CPU seconds a seed. The worst main sigma is 4.14 mV (main threshold 15), over the 4 mV of the row, and the worst interpolated sigma is 3.33 mV (threshold 9); the other 30 meet 4 mV. Main threshold 15 reads +10.99 mV on seed 7 and within 3.7 mV on the other seven; without seed 7 its sigma would be 2.2 mV. It is the top comparator, whose pair is in triode near 1.03 V, so that its latch's mismatch reaches the input at a gain near one (mismatch-top-comparators.md).
 
-## 6. Runs not made
+## 6. Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred noise is an estimate from .noise. The deck benches/noise.sp ran at tt, slow and fast (the corners and passives of signoff/latif.toml) from `make noise` on commit 640da6c, which writes each corner's kit libraries, temperature and supply into build/noise/CORNER and logs to build/noise/noise.log. Each corner took about 30 s on one ngspice. The run is in fast mode (10 MS/s) with VIN at T(1).
+
+The track path is latif_core with CLK held high, behind the bench's 1 kOhm and 2 pF, so that the top-plate switch, the hold capacitor and the 16 comparator gates are in their track state. Each output noise is integrated from 1 kHz to 100 GHz. The S/H figure is taken across the hold capacitor, because the bottom plate follows the wideband noise of its own switch and that part is not held once the bottom plate is grounded again. Taken at the hold node alone, it would read 128, 113 and 142 uV. The comparator figure comes from a copy of latif_strongarm held in compare (ckc high, drains 0.1 V below VDD and latch outputs at VDD through noiseless resistors). Its drain output noise is referred to the input by the gain of an .ac at the same point, and the white floor of that density is taken over the noise bandwidth 1/(2 T_int) of a boxcar integrator. T_int runs from the rise of ckc to the point where the latch outputs have fallen 50 mV below VDD, in a transient of a second copy with its inputs 1 mV apart. Flicker noise is not included.
+
+A single rhigh unit of the ladder (0.8 x 6.5 um) made exactly 4kTR in .noise at every corner, within 0.002 % of an ideal resistor of ngspice, and its density was the same at 1 Hz and 100 MHz, so the kit's model carries no flicker noise for rhigh. The unit measured 12.48, 18.09 and 8.22 kOhm at tt, slow and fast.
+
+The figures of the run are given below. Tap, gate and comparator figures are for comparators 0 and 15, in that order.
+
+| Figure | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Hold capacitor C_H, from .ac | 1.301 | 1.431 | 1.172 | pF |
+| kT/C of C_H | 56.4 | 47.4 | 65.0 | uV |
+| S/H, across the hold capacitor | 58.0 | 49.3 | 66.6 | uV |
+| Tap | 227, 273 | 207, 233 | 248, 306 | uV |
+| Gate gp | 259, 259 | 216, 216 | 302, 302 | uV |
+| Gate gm | 256, 295 | 215, 249 | 297, 337 | uV |
+| Integration time T_int | 0.412, 0.368 | 0.637, 0.528 | 0.321, 0.297 | ns |
+| Input-referred white floor of the input pair | 15.4, 10.6 | 28.5, 9.6 | 13.9, 11.0 | nV/sqrt(Hz) |
+| Comparator, over 1/(2 T_int) | 538, 390 | 799, 295 | 548, 451 | uV |
+| S/H, tap and comparator, rss | 587, 480 | 827, 379 | 605, 549 | uV |
+| Gates and comparator, rss | 649, 554 | 855, 443 | 693, 639 | uV |
+
+The taps integrate to the kT/C of 53 to 80 fF and the gates to that of 54 to 70 fF, which is the tap capacitor and the 60 fF gate capacitors with their wire and device loads. The gates are connected to the hold node and the taps through the isolation switches until con falls, so each gate already holds the S/H and tap noise, and the switch adds its own. The last row is therefore the total at a comparator, and the row above it leaves the isolation switches out. The bottom comparator at slow has the largest figure (855 uV, 0.055 LSB), because its input pair has the least overdrive there.
+
+## 7. Runs not made
 
 The following were not run, and no figure in this record stands for them.
 
