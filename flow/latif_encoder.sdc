@@ -19,11 +19,12 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports clk]
 set latches [get_ports {therm[*] tc[*]}]
 
 # The comparators reset just after ckreg rises, so th and tc change soon
-# after the edge that registers them. The first change came 2.68 ns after
-# ckreg at the slow corner and 1.55 ns at the fast one (latch_reset bench),
-# and one SDC serves both Liberty corners, so the minimum is the smaller.
+# after the edge that registers them. The minimum is the earliest change in
+# the latch_reset bench over every corner at -40 and 85 C (1.21 ns, ff at
+# 1.32 V and -40 C), because one SDC serves both Liberty corners and the
+# fast Liberty corner is cold.
 set_input_delay -clock clk -max 90.0 $latches
-set_input_delay -clock clk -min 1.5  $latches
+set_input_delay -clock clk -min 1.2  $latches
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $latches
 
 # ----------------------------------------------------------------------------
