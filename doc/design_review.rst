@@ -103,7 +103,9 @@ configuration.
      - therm and tc are to be constrained against a 100 ns ckreg with a
        maximum input delay of 90 ns and a minimum equal to the simulated
        time from ckreg to the first th or tc change at each corner.
-     - pending, with the encoder flow.
+     - latch_reset bench and row encoder_input_hold (first change 1.21 ns
+       at ff, 1.32 V, -40 C, so the SDC minimum is 1.2 ns); encoder_flow
+       bench for the slack.
    * - S2
      - The convert rows pass with every time-comparator bit wrong, or with
        every code one conversion late.

@@ -28,7 +28,11 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
 | tcomp_offset, extracted time comparator (latif_tcomp configuration) (4) | 1 ps | 0.40 | 0.13 | 0.48 | met |
 | slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
-| model_agreement, model_sndr, encoder rows | | | | | open: model, encoder benches and flow not built |
+| encoder_routed, router violations of the ORFS flow (5) | 0 | 0 | | | met |
+| encoder_setup_slow and encoder_setup_fast, setup slack with a 5% derate (5) | 0 ns | | 7.428 | 8.948 | met |
+| encoder_hold_slow and encoder_hold_fast, hold slack with a 5% derate (5) | 0 ns | | 0.661 | 0.277 | met |
+| encoder_input_hold, ckreg to the first fall of th or tc, at -40 and 85 C (doc/runs.md, section 6) | 1.2 ns | 1.708 | 2.680 | 1.210 | met (own row) |
+| model_agreement, model_sndr, encoder_bench, encoder_reset | | | | | open: model, encoder bench and reset test not built |
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
 
@@ -37,6 +41,9 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 (4) From `signoff run signoff/latif_tcomp.toml` in the final CI run, SIGNOFF PASS, with its planted layout fault caught.
 
 (3) From the sample bench on commit 3b2ca02 and again in the final CI run, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
+
+(5) From `signoff sim signoff/latif.toml encoder_flow` on commit a93d42f. The bench runs once, and its slow and fast columns are the kit's Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) timed one at a time.
+
 
 The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 
@@ -52,6 +59,8 @@ The benches cost the following CPU time. ngspice ran single-threaded with reltol
 | power | | about 590 | CI run of 6499a96 |
 | sample | | 214 to 255 | CI run of 6499a96 |
 | clock | | 74 to 93 | CI run of 6499a96 |
+| latch_reset | 2 | 45 | commit a93d42f, six runs (three corners at -40 and 85 C) |
+| encoder_flow | | about 70 on two cores (54 s) | commit a93d42f, one run |
 
 The final CI run took 4484 s on 8 cores (the one after the previous hand-in took 5979 s), against the 60 minutes planned. In it the pair bench took 781 to 938 CPU seconds a corner, the mismatch bench 485 to 544 s a seed and resolve 533 s.
 
@@ -75,7 +84,8 @@ Two commands do all set-up and work from a clone:
 | `spice/` | one hand-written subcircuit a block: latif_sample, latif_ladder, latif_strongarm, latif_tcomp, latif_slice, latif_clock, and the levels above, latif_array and latif_core |
 | `layout/` | Magic Tcl scripts that draw cells from the PDK's device generators, and the picture script |
 | `rtl/` | latif_encoder (SystemVerilog), its d_cosim wrapper, and the script that writes the synthesised netlist as SPICE |
-| `benches/` | ngspice decks (convert, jump, power, sample, clock, tcomp, slice) and Python command benches (pair, mismatch, resolve) |
+| `benches/` | ngspice decks (convert, jump, power, sample, clock, latch_reset, tcomp, slice) and Python command benches (pair, mismatch, resolve) |
+| `flow/` | the encoder's ORFS configuration, SDC and flow script, and its OpenSTA script |
 | `latif/` | the Python package: ngspice session stepped by stop, alter and resume, threshold bisection, sine-fit SNDR, transistor rigs |
 | `sweeps/` | the configuration of the recorded runs outside CI, with the crossing corners |
 | `signoff/` | the sign-off configurations (latif.toml, and latif_tcomp.toml and latif_slice.toml for the drawn time comparator and slice), the locked limits and the pending list |

@@ -34,6 +34,30 @@ The order of events in one period is given below. The code of a sample is regist
 
 The gates stay isolated through the decision and the reset and rejoin 2.2 ns after ckc falls and 1.3 ns after ph1 rises (clock bench at tt), so the pull of the tail on each isolated gate during the decision is undone by the reset before the gate rejoins.
 
+### 3.1 Encoder timing
+
+The encoder registers code on the rise of clk, which is ckreg of latif_core. Its SDC constrains the ports as listed below.
+
+| Port | Constraint | Value |
+|---|---|---|
+| clk | period | 100 ns |
+| therm, tc | input delay, maximum and minimum | 90 ns, 1.2 ns |
+| rst_n | maximum delay to the registers, no hold or removal check | 50 ns |
+| code | output delay, maximum and minimum | 50 ns, 0 ns |
+| code | load | 10 fF |
+
+The minimum input delay is the earliest fall of th or tc after the ckreg rise over the sign-off corners at -40 and 85 C (doc/runs.md, section 6), because the comparators reset just after ckreg rises.
+
+The encoder goes through the kit's ORFS flow for ihp-sg13g2 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. OpenSTA then times the final database with the SPEF that OpenRCX extracted from it, one Liberty corner at a time, with a 5% derate on cells and nets. The table gives the figures of `signoff sim -j 1 --out build/x signoff/latif.toml encoder_flow --corner tt` on commit a93d42f, which took 54 s.
+
+| Figure | slow | fast | Unit |
+|---|---|---|---|
+| Setup slack (therm[11] to code[2]) | 7.428 | 8.948 | ns |
+| Hold slack (register to code) | 0.661 | 0.277 | ns |
+| Hold slack from therm and tc (tc[7] to code[4]) | 1.293 | 1.241 | ns |
+
+The detailed router left no violation. The routed encoder holds 185 cells (5 registers, 3 clock buffers and 42 port and repair buffers among them) in 1992 um2 of a 5481 um2 core, on a die of 12541 um2.
+
 ## 4. Characteristics
 
 The figures below come from ngspice, with junction areas on every device. latif_tcomp and latif_slice are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The real-number model is not built, so the rows that need it are open. Each figure names its run.
@@ -92,7 +116,7 @@ The isolation switches move gp and gm by different amounts when con falls, becau
 
 The held value follows the pin at the fall of ph1e. With ramps of 2 mV/ns at the input, the effective sampling instant lies within 0.12 ns of that edge at tt and fast for inputs of 0.65, 0.80 and 0.95 V. At the slow corner it moves from 1.35 ns before the edge at 0.65 V to 0.12 ns after it at 0.95 V, because the top-plate switch is weakest near 0.65 V there.
 
-Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
+Not measured yet: the model's agreement with the pair bench and its SNDR and DNL. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
 
 ## 5. Blocks
 

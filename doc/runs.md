@@ -159,7 +159,21 @@ At 1.05 V the pedestal at ff_low and ss_bcs is still the low-supply miss of sect
 
 `make mismatch-1msps` on commit 9741f34 (NMOS hold-side dummy still 7.5 um, which moves every threshold alike and not its spread), seeds 1 to 8, 30 conversions and 405 to 490 CPU seconds a seed. The worst main sigma is 4.14 mV (main threshold 15), over the 4 mV of the row, and the worst interpolated sigma is 3.33 mV (threshold 9); the other 30 meet 4 mV. Main threshold 15 reads +10.99 mV on seed 7 and within 3.7 mV on the other seven; without seed 7 its sigma would be 2.2 mV. It is the top comparator, whose pair is in triode near 1.03 V, so that its latch's mismatch reaches the input at a gain near one (mismatch-top-comparators.md).
 
-## 6. Runs not made
+## 6. Encoder input hold
+
+The comparators reset when ckc falls, just after ckreg rises, so th and tc start to change soon after the edge that registers them. The deck benches/latch_reset.sp times that change on latif_core with the extracted slice and tcomp, in fast mode. The input sits half an LSB above T(16), and each th and tc is loaded by the input buffer of the routed encoder (sg13g2_buf_1, with sg13g2_buf_4 on ckreg). After two conversions the deck takes the ckreg rise at 200 ns and the first fall of any output that was high before it, both at half the supply. It ran on commit a93d42f from `signoff sim -j 2 --out build/latch_reset/temps signoff/latif.toml latch_reset --corner tt,slow,fast`, with each corner's process and supply at -40 and 85 C, in about 45 CPU seconds a run.
+
+The times after the ckreg rise are given below. The outputs that fell were 17 at tt, 20 at slow and 16 at fast, at both temperatures.
+
+| Figure | tt, -40 C | tt, 85 C | slow, -40 C | slow, 85 C | fast, -40 C | fast, 85 C | Unit |
+|---|---|---|---|---|---|---|---|
+| ckc falls | 1.14 | 1.51 | 1.70 | 2.15 | 0.85 | 1.17 | ns |
+| First th falls | 1.708 | 2.093 | 2.680 | 3.135 | 1.210 | 1.548 | ns |
+| First tc falls | 1.964 | 2.367 | 3.096 | 3.561 | 1.386 | 1.741 | ns |
+
+At the slow and fast corners of the specification (slow at -40 C, fast at 85 C) the first change comes 2.680 and 1.548 ns after ckreg. The fast Liberty corner of the kit is at -40 C, however, so the minimum input delay of therm and tc in the encoder's SDC is 1.2 ns, the ff figure at -40 C rounded down. One SDC serves both Liberty corners, and the shortest time is the harder hold case. The row encoder_input_hold of signoff/latif.toml holds first_change_ns to at least 1.2 ns at every corner at both temperatures, so this deck also runs in CI.
+
+## 7. Runs not made
 
 The following were not run, and no figure in this record stands for them.
 
