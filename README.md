@@ -30,7 +30,10 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
 | encoder_bench, failures of the encoder bench around the model (5) | 0 | 0 | | | met (no corners) |
 | encoder_reset, unknown outputs of the RTL and the gate netlist after reset (5) | 0 | 0 | | | met (no corners) |
-| model_agreement, model_sndr, encoder flow rows | | | | | open: model rows and encoder flow not built |
+| encoder_routed, router violations of the ORFS flow (6) | 0 | 0 | | | met |
+| encoder_setup_slow and encoder_setup_fast, setup slack with a 5% derate (6) | 0 ns | | 7.428 | 8.948 | met |
+| encoder_hold_slow and encoder_hold_fast, hold slack with a 5% derate (6) | 0 ns | | 0.661 | 0.277 | met |
+| encoder_input_hold, ckreg to the first fall of th or tc, at -40 and 85 C (doc/runs.md, section 6) | 1.2 ns | 1.708 | 2.680 | 1.210 | met (own row) |
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
 
@@ -41,6 +44,9 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 (3) From the sample bench on commit 3b2ca02 and again in the final CI run, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
 
 (5) From `signoff sim -j 1 signoff/latif.toml encoder_bench encoder_reset --corner tt`, on the model. Both benches run in Icarus and have no corners. The encoder bench made 17502 checks over the model's typical parameters and two mismatch draws, and the reset test 1664 checks over the RTL and the gate netlist.
+
+(6) From `signoff sim signoff/latif.toml encoder_flow` on commit a93d42f. The bench runs once, and its slow and fast columns are the kit's Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) timed one at a time.
+
 
 The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 
@@ -56,6 +62,8 @@ The benches cost the following CPU time. ngspice ran single-threaded with reltol
 | power | | about 590 | CI run of 6499a96 |
 | sample | | 214 to 255 | CI run of 6499a96 |
 | clock | | 74 to 93 | CI run of 6499a96 |
+| latch_reset | 2 | 45 | commit a93d42f, six runs (three corners at -40 and 85 C) |
+| encoder_flow | | about 70 on two cores (54 s) | commit a93d42f, one run |
 
 The final CI run took 4484 s on 8 cores (the one after the previous hand-in took 5979 s), against the 60 minutes planned. In it the pair bench took 781 to 938 CPU seconds a corner, the mismatch bench 485 to 544 s a seed and resolve 533 s.
 
@@ -79,8 +87,10 @@ Two commands do all set-up and work from a clone:
 | `spice/` | one hand-written subcircuit a block: latif_sample, latif_ladder, latif_strongarm, latif_tcomp, latif_slice, latif_clock, and the levels above, latif_array and latif_core |
 | `layout/` | Magic Tcl scripts that draw cells from the PDK's device generators, and the picture script |
 | `rtl/` | latif_encoder (SystemVerilog), its d_cosim wrapper, and the script that writes the synthesised netlist as SPICE |
-| `benches/` | ngspice decks (convert, jump, power, sample, clock, tcomp, slice), Python command benches (pair, mismatch, resolve) and the encoder's Icarus testbenches with their runners (encoder_bench, encoder_reset) |
-| `latif/` | the Python package: ngspice session stepped by stop, alter and resume, threshold bisection, sine-fit SNDR, transistor rigs, the model's parameters and Icarus runs |
+| `benches/` | ngspice decks (convert, jump, power, sample, clock, latch_reset, tcomp, slice, noise), Python command benches (pair, mismatch, resolve, characterise) and the encoder's Icarus testbenches with their runners (encoder_bench, encoder_reset) |
+| `flow/` | the encoder's ORFS configuration, SDC and flow script, and its OpenSTA script |
+| `model/` | the real-number SystemVerilog model and its two testbenches (thresholds, coherent sine) |
+| `latif/` | the Python package: ngspice session stepped by stop, alter and resume, threshold bisection, sine-fit SNDR, transistor rigs, the model's characterisation, parameters and Icarus runs |
 | `sweeps/` | the configuration of the recorded runs outside CI, with the crossing corners |
 | `signoff/` | the sign-off configurations (latif.toml, and latif_tcomp.toml and latif_slice.toml for the drawn time comparator and slice), the locked limits and the pending list |
 | `tests/` | pytest suite, with its inputs in `tests/cases/` |
