@@ -33,7 +33,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | encoder_routed, router violations of the ORFS flow (6) | 0 | 0 | | | met |
 | encoder_setup_slow and encoder_setup_fast, setup slack with a 5% derate (6) | 0 ns | | 7.428 | 8.948 | met |
 | encoder_hold_slow and encoder_hold_fast, hold slack with a 5% derate (6) | 0 ns | | 0.661 | 0.277 | met |
-| encoder_input_hold, ckreg to the first fall of th or tc, at -40 and 85 C (doc/runs.md, section 6) | 1.2 ns | 1.708 | 2.680 | 1.210 | met (own row) |
+| encoder_input_hold, ckreg to the first fall of th or tc, at -40 and 85 C (doc/runs.md, section 7) | 1.2 ns | 1.708 | 2.680 | 1.210 | met (own row) |
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
 

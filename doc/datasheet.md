@@ -46,7 +46,7 @@ The encoder registers code on the rise of clk, which is ckreg of latif_core. Its
 | code | output delay, maximum and minimum | 50 ns, 0 ns |
 | code | load | 10 fF |
 
-The minimum input delay is the earliest fall of th or tc after the ckreg rise over the sign-off corners at -40 and 85 C (doc/runs.md, section 6), because the comparators reset just after ckreg rises.
+The minimum input delay is the earliest fall of th or tc after the ckreg rise over the sign-off corners at -40 and 85 C (doc/runs.md, section 7), because the comparators reset just after ckreg rises.
 
 The encoder goes through the kit's ORFS flow for ihp-sg13g2 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. OpenSTA then times the final database with the SPEF that OpenRCX extracted from it, one Liberty corner at a time, with a 5% derate on cells and nets. The table gives the figures of `signoff sim -j 1 --out build/x signoff/latif.toml encoder_flow --corner tt` on commit a93d42f, which took 54 s.
 

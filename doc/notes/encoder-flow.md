@@ -24,6 +24,6 @@ The router left 117 violations after its first iteration and none after its four
 
 **Time comparators far from the transition.** A first version of the deck measured the fall of every th and tc at the reset, with the input above T(31), and failed at the fast corner because tc0 never fell. Far from the transition both comparators of a pair have a large overdrive, and either may win. The deck now takes the fall of every output that was high before the edge, checks that th7 and tc7 were high and th8 low, and requires every output to be low after the reset.
 
-**Fast Liberty corner is cold.** The kit's fast Liberty is at 1.32 V and -40 C, while the fast corner of the specification is at 85 C. At ff, 1.32 V and -40 C the first change of th comes 1.21 ns after ckreg, against 1.55 ns at 85 C (doc/runs.md, section 6). The SDC uses 1.2 ns, and the row encoder_input_hold runs the deck at -40 and 85 C at every corner.
+**Fast Liberty corner is cold.** The kit's fast Liberty is at 1.32 V and -40 C, while the fast corner of the specification is at 85 C. At ff, 1.32 V and -40 C the first change of th comes 1.21 ns after ckreg, against 1.55 ns at 85 C (doc/runs.md, section 7). The SDC uses 1.2 ns, and the row encoder_input_hold runs the deck at -40 and 85 C at every corner.
 
 **Worst hold path.** The hold figures at both corners come from the code outputs, whose minimum output delay is 0 ns, and not from therm and tc. The worst input path has more than 1.2 ns of hold slack at both corners, since clk reaches the registers 0.12 to 0.29 ns after the port.
