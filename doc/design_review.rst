@@ -10,7 +10,8 @@ the plan alone, and once more after the first cut, from its netlists,
 waveforms and benches (DR12 to DR20). The changes to the input path and the
 comparator tail were reviewed from the specification and the new plan alone
 before they were built (DR21 to DR27). DR28 to DR33 were met in the runs
-of the extracted slice and at the crossings of the specification's ranges.
+of the extracted slice and at the crossings of the specification's ranges,
+and DR34 to DR37 while the model, the encoder bench and its flow were built.
 The table lists each finding with its
 severity, the fix and the test or run that covers it. A test that is not built
 yet is marked pending and stands in the pending list of the sign-off
@@ -89,8 +90,10 @@ configuration.
    * - DR10
      - The model could not reproduce the common-mode skew.
      - serious
-     - Two parameter sets per comparator, above and below its tap.
-     - pending, with the model (row model_agreement).
+     - Two parameter sets per comparator, above and below its own
+       threshold, fitted from a sweep of every comparator to 0.75 LSB
+       either side, which reaches the neighbouring interpolated thresholds.
+     - model_agreement row at every corner (pair bench).
    * - DR11
      - Seven interpolated thresholds were never extracted.
      - serious
@@ -301,6 +304,45 @@ configuration.
      - minor
      - Not fixed; recorded with the device shares.
      - crossing runs (make crossings), recorded in doc/runs.md.
+   * - DR34
+     - The interpolated thresholds slope from +5 mV at pair 0 to -1.5 to
+       -3 mV at pair 14 at every corner, and no change of the input path
+       moved the slope.
+     - serious
+     - Traced with the model's characterisation: a comparator decides
+       later the lower its tap (0.13 ns between comparators 0 and 1 at
+       tt), so each race is biased toward the upper comparator. Not fixed;
+       the design note on the interpolation error and decision time gives
+       the figures and the ways to a fix.
+     - characterise bench (decision-time fits at every corner); pair bench,
+       interpolation and model_agreement rows.
+   * - DR35
+     - The hold node when con falls carries up to 5.7 mV of the isolation
+       switches' charge (pair bench at fast), while the comparators' gates
+       see under 1 mV, so a sampler pedestal read on the hold node would
+       give the model the wrong threshold shift.
+     - minor
+     - The characterisation reads the sampler's pedestal on the 16 gates
+       when con falls, as the sample bench does, and agreement is judged
+       on the array's inputs.
+     - pair bench, agreement_mv; characterise bench, pedestal_mv.
+   * - DR36
+     - The model's parameter file took numpy's repr (np.float64(...)) on
+       the first pair and mismatch runs, and the model refused it, so both
+       benches failed.
+     - minor
+     - Every value is written as a plain float.
+     - pytest case of numpy values through the model.
+   * - DR37
+     - The kit's fast Liberty corner is at -40 C, while the specification's
+       fast corner is at 85 C; at ff, 1.32 V and -40 C th falls 1.21 ns
+       after ckreg against 1.55 ns at 85 C, so a hold constraint taken at
+       85 C would not hold.
+     - serious
+     - The SDC's minimum input delay is 1.2 ns, and the own row
+       encoder_input_hold runs the deck at -40 and 85 C at every corner.
+     - latch_reset bench, encoder_input_hold row; encoder flow, hold slack
+       at both Liberty corners.
 
 2. Isolated gates and common mode
 =================================
@@ -348,6 +390,8 @@ slice); on the 8 seeds at slow main threshold 15 reaches 4.82 mV.
 
 The interpolated thresholds still run from +5.1 to +5.8 mV at the bottom
 pairs to -1.4 to -2.9 mV at pair 14 (pair bench at tt, slow and fast), a
-smooth slope that the switch size and the rejoin no longer change much. Its
-likely cause, not traced further, is the common-mode dependence of the
-decision time of DR21. The interpolation row stays open.
+smooth slope that the switch size and the rejoin no longer change much. The
+model's characterisation traces it to the common-mode dependence of the
+decision time of DR21 (DR34): at tt comparator 0 decides 0.13 ns later than
+comparator 1 at the same input difference, and the fits alone place
+interpolated threshold 0 at +4.6 mV. The interpolation row stays open.
