@@ -116,19 +116,28 @@ class Decisions:
 
 # --- Sampler ---------------------------------------------------------------
 
-def sample_tau(times, vin, hold):
+def sample_tau(times, vin, hold, fraction=0.02):
     """Time constant in ns of hold following vin, d(hold)/dt = (vin - hold)/tau.
 
-    Least squares over the record, which should span the track phase after a
-    step, where the difference is large.
+    Least squares over the part of the record where hold has left its start
+    and still lies more than `fraction` of the step from vin, so that the
+    switch is on and the residue of kicks and charge injection after
+    settling does not enter.
     """
     times, vin, hold = (numpy.asarray(values, dtype=float) for values in (times, vin, hold))
-    if len(times) < 8:
+    if len(times) < 8 or times.shape != vin.shape or times.shape != hold.shape:
         raise FitError(f"{len(times)} points are too few for the sampler")
-    keep = numpy.diff(times) > 0
+    step = abs(vin[-1] - hold[0])
+    if not step > 0:
+        raise FitError("hold does not move toward vin")
+    spans = numpy.diff(times)
     middle = (vin[1:] + vin[:-1]) / 2 - (hold[1:] + hold[:-1]) / 2
-    slope = numpy.diff(hold) / numpy.where(keep, numpy.diff(times), 1.0)
-    middle, slope, spans = middle[keep], slope[keep], numpy.diff(times)[keep]
+    moved = numpy.abs((hold[1:] + hold[:-1]) / 2 - hold[0])
+    keep = (spans > 0) & (moved > fraction * step) & (numpy.abs(middle) > fraction * step)
+    if numpy.count_nonzero(keep) < 4:
+        raise FitError(f"{numpy.count_nonzero(keep)} points in the tracking part of the step")
+    slope = numpy.diff(hold)[keep] / spans[keep]
+    middle, spans = middle[keep], spans[keep]
     denominator = numpy.sum(middle * slope * spans)
     if not denominator > 0:
         raise FitError("hold does not move toward vin")
@@ -230,7 +239,7 @@ def sampler_pass(rig, corner):
         pedestals.append(numpy.mean(list(rig.at_isolation(gates).values())) - vin)
 
     # The step to the top arrived before this track phase began.
-    start = sample - corner.period / 2 + 3e-9
+    start = sample - corner.period / 2
     times, vin = rig.trace("vin", start, sample)
     _, hold = rig.trace("xdut.hold", start, sample)
     tau = sample_tau(times, vin, hold)

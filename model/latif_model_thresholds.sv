@@ -20,14 +20,18 @@ module latif_model_thresholds;
     // ------------------------------------------------------------------------
 
     // VIN changes while CLK is high, the sample is taken at the fall and the
-    // outputs are read just before the next rise.
+    // outputs are read just before the next rise. A slow sampler keeps part
+    // of the previous input, so every level is converted twice and the
+    // second conversion decides.
     task automatic convert(input real volts, output logic [15:0] th, output logic [14:0] t);
         vin = volts;
-        #(period / 2) clk = 1'b0;
-        #(period / 2 - 0.01);
-        th = therm;
-        t  = tc;
-        #0.01 clk = 1'b1;
+        repeat (2) begin
+            #(period / 2) clk = 1'b0;
+            #(period / 2 - 0.01);
+            th = therm;
+            t  = tc;
+            #0.01 clk = 1'b1;
+        end
     endtask
 
     function automatic logic decided(input int k, input logic [15:0] th, input logic [14:0] t);
