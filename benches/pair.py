@@ -135,8 +135,8 @@ def main():
         taps.setdefault(j + 1, []).append(tap_sums[j][1])
 
     # Model on this run's parameters, at the comparators' inputs
-    taps = [corner.threshold(2 * j + 1) for j in range(16)]
-    comparators, fits = characterise.comparators(decisions, mains, taps)
+    nominal = [corner.threshold(2 * j + 1) for j in range(16)]
+    comparators, fits = characterise.comparators(decisions, mains, nominal)
     offset = characterise.timecomp_offset(corner, corner.folder / "tcomp")
     parameters = model.Parameters(corner.vdd, corner.vrefn, corner.vrefp, comparators, (offset,) * 15,
                                   sample_tau, sample_pedestal, sample_slope)
