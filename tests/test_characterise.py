@@ -109,6 +109,21 @@ def test_sample_tau_of_a_first_order_step():
     assert abs(characterise.sample_tau(times, vin, hold) - 0.7) < 0.02
 
 
+def test_sample_tau_ignores_the_wait_and_the_settled_residue():
+    # The switch opens at 2 ns, and after settling a slow kick of 0.3 mV
+    # decays over 8 ns, which alone would fit a tau of several ns.
+    tau = 0.5e-9
+    times = numpy.linspace(0, 30e-9, 3001)
+    vin = numpy.full_like(times, 1.05)
+    hold = numpy.full_like(times, 0.55)
+    for k in range(1, len(times)):
+        if times[k] > 2e-9:
+            step = times[k] - times[k - 1]
+            hold[k] = hold[k - 1] + (vin[k - 1] - hold[k - 1]) * (1 - math.exp(-step / tau))
+    hold = hold + 0.3e-3 * numpy.where(times > 6e-9, numpy.exp(-(times - 6e-9) / 8e-9), 0.0)
+    assert abs(characterise.sample_tau(times, vin, hold) - 0.5) < 0.03
+
+
 def test_sample_tau_refuses_a_hold_that_does_not_follow():
     times = numpy.linspace(0, 10e-9, 50)
     with pytest.raises(characterise.FitError):
