@@ -80,14 +80,14 @@ def threshold_errors(run, out):
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
         found = figures(folder(run, "pair", corner) / "command.log")
         codes = [2 * j + 2 for j in range(15)]
-        axes.plot(codes, [found[f"interp_{j:02d}_mv"] for j in range(15)], "o-", color=colour,
-                  markersize=3, label=f"{corner}, transistors (VIN)")
+        axes.plot(codes, [found[f"interp_hold_{j:02d}_mv"] for j in range(15)], "o-", color=colour,
+                  markersize=3, label=f"{corner}, transistors")
         axes.plot(codes, [found[f"model_interp_{j:02d}_mv"] for j in range(15)], "x--", color=colour,
-                  markersize=4, linewidth=0.8, label=f"{corner}, model (array inputs)")
+                  markersize=4, linewidth=0.8, label=f"{corner}, model")
     axes.axhspan(-3, 3, color="0.9", zorder=0)
     axes.set_xlabel("Threshold k (interpolated)")
     axes.set_ylabel("Error from tap midpoint (mV)")
-    axes.set_title("Interpolated thresholds, 10 MS/s, no mismatch")
+    axes.set_title("Interpolated thresholds on the array's inputs, 10 MS/s")
     axes.legend(fontsize=6, ncol=2)
     figure.savefig(out / "threshold_errors.png")
 
