@@ -58,9 +58,20 @@ The encoder goes through the kit's ORFS flow for ihp-sg13g2 with the slow (1.08 
 
 The detailed router left no violation. The routed encoder holds 185 cells (5 registers, 3 clock buffers and 42 port and repair buffers among them) in 1992 um2 of a 5481 um2 core, on a die of 12541 um2.
 
+### 3.2 Modes
+
+FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the final CI run of commit d707389.
+
+| FAST | Rate | Ladder | Ladder current | Supply and reference power |
+|---|---|---|---|---|
+| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.7 uW |
+| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 116.8 uW |
+
+The parallel ladder lowers the tap impedance tenfold, so that the taps recover from the comparators' kicks within the shorter period. The first code sampled after FAST changes is not guaranteed, although in the FAST toggle run (doc/runs.md, sections 3 and 5.2) every code was right, the first after each change included.
+
 ## 4. Characteristics
 
-The figures below come from ngspice, with junction areas on every device. latif_tcomp and latif_slice are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. The real-number model is not built, so the rows that need it are open. Each figure names its run.
+The figures below come from ngspice, with junction areas on every device, except those of the real-number model in section 4.5. latif_tcomp and latif_slice are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. Each figure names its run.
 
 The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a note names another run, the figure is from `signoff sim signoff/latif.toml BENCH --corner C` on commit 98f9819 (2026-12-23), in fast mode.
 
@@ -68,7 +79,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 |---|---|---|---|---|---|
 | Code error, 32-step staircase at code centres (1) | 1 MS/s and 10 MS/s | 0 | 0 | 0 | LSB |
 | Wrong codes after full-scale jumps | 1 MS/s and 10 MS/s | 0 | 0 | 0 | |
-| Worst interpolated threshold from tap midpoint, VIN-referred (2) | 10 MS/s | 5.13 | 5.25 | 5.84 | mV |
+| Worst interpolated threshold from tap midpoint, VIN-referred (2) | 10 MS/s | 5.01 | 5.14 | 5.69 | mV |
 | Worst interpolated threshold from tap midpoint, on the array's inputs (2) | 10 MS/s | 4.63 | 4.97 | 4.75 | mV |
 | Taps from nominal when con falls (2) | 10 MS/s | -0.74 to +1.35 | +0.24 to +1.22 | -1.78 to +1.46 | mV |
 | Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 8.79 | | ns |
@@ -86,7 +97,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389). The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench at tt, on the extracted slice. The 8 seeds that the same run drew at slow and fast gave a worst main sigma of 4.82 mV at slow and 3.91 mV at fast (main threshold 15, the top comparator) and a worst interpolated sigma of 2.78 and 3.13 mV.
 
-(2) Pair bench, 42 conversions a corner. Each interpolated threshold is referred to the midpoint of its two taps as read when con falls.
+(2) Pair bench, `signoff sim signoff/latif.toml pair --corner C --at fast=1` on commit 7ef2b0b, 63 conversions a corner (45 on latif_array, 18 on latif_core), except the taps, which are from commit 98f9819. Each interpolated threshold is referred to the midpoint of its two taps as read when con falls. The worst threshold is pair 0 or 1 at every corner, and the errors fall smoothly to -1.4 to -3.0 mV at pairs 13 and 14 (figure 2 of section 4.5).
 
 (3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
@@ -131,7 +142,7 @@ The encoder is verified in Icarus against the real-number model, by the encoder 
 
 Each parameter set converts every code centre, inputs 5 uV either side of each of the 31 thresholds, the ends of the span and inputs beyond both references, single, double and split bubbles at every code centre, and 1300 random inputs, 300 of them with bubbles. The expected code comes from the model's own thresholds at VIN and appears at the first CLK rise after its sampling edge. A bubble can move the corrected transition to a pair that does not bracket the input, and that time comparator is then taken from the model's own race, because far from its threshold it follows the speeds of its two comparators and not VIN. The sets are the model's typical defaults and two mismatch draws (seeds 1 and 2) with comparator offset sigmas of 4 and 6 mV, time comparator offset sigmas of 20 and 50 ps, unequal comparator speeds and a pedestal. The reset test holds the reset with unknown and random inputs, lets the model drive the inputs before the release and then converts 400 random inputs.
 
-Not measured yet: the model's agreement with the pair bench and its SNDR and DNL, and the encoder's routed slack. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
+The encoder's routed slack is given in section 3.1 and the model's conversion figures in section 4.5. The crossing runs, the 1 MS/s mismatch run and the FAST toggle are recorded in doc/runs.md (section 5), outside CI.
 
 ### 4.4 Noise
 
@@ -150,6 +161,69 @@ The table gives each figure for the worse of comparators 0 and 15, taken row by 
 | SNDR loss against an ideal 5-bit quantizer | 0.09 | 0.15 | 0.10 | dB |
 
 The SNDR loss is 10 log10(1 + 12 (noise/LSB)^2), which is negligible next to the quantization noise of 4.5 mV rms.
+
+### 4.5 Real-number model
+
+The model (model/latif_model.sv, SystemVerilog with real numbers, run in Icarus) converts records too long for ngspice. Comparator j decides at
+
+T_j = T_strobe + tau_j ln(VDD / (A_j |V - V_tap,j - V_os,j|)),
+
+with one pair of tau and A for inputs below its threshold and one for inputs above. Time comparator j reads high when T_j + t_os,j is earlier than T_j+1. The sampler follows VIN with a first-order time constant while CLK is high and holds at the CLK fall, and a pedestal with a slope over the span is added to the held value. The thresholds are found from the model by conversion, two conversions a level, so that the sampler's memory of the previous input is gone.
+
+Every bench that uses the model first characterises the transistors at its own corner. The characterise and pair benches time each comparator's ready against its input difference on latif_array with the extracted slice (split inputs up to 0.75 LSB, or 11.7 mV, from each threshold), fit tau and A on each side, locate the main thresholds, time the offset of the extracted time comparator on its own deck, and fit the sampler's time constant and pedestal on latif_core. The mismatch bench fits the same figures from its own conversions of each seed, except the time comparator offsets, which it sets from the located thresholds. The table gives the characterise bench's figures, from `signoff sim signoff/latif.toml characterise --corner C --at fast=1` on commit 7ef2b0b in 10 MS/s mode. Figure 1 shows the fit at tt.
+
+| Parameter | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| T_strobe, CLK fall to the rise of ckc | 4.48 | 5.25 | 3.88 | ns |
+| tau, least and greatest of the 32 fits | 102 to 150 | 166 to 275 | 69 to 135 | ps |
+| Worst fit residual | 11.9 | 14.7 | 11.8 | ps |
+| Decision time 1 mV from a threshold, latest comparator | 6.86 | 9.04 | 5.85 | ns |
+| Time comparator offset, extracted | -0.44 | -0.13 | -0.54 | ps |
+| Sampler time constant | 0.34 | 0.62 | 0.55 | ns |
+| Held value at the gates less VIN, mid-scale | 1.16 | 1.84 | 1.73 | mV |
+| Worst interpolated threshold from the main thresholds' midpoint, model | 4.61 | 6.75 | 3.66 | mV |
+| CPU time of the bench | 466 | 438 | 402 | s |
+
+![Figure 1. Decision time against input difference at tt, transistors and fits](figures/decision_time.png)
+
+The pair bench compares the model with the transistors on the 15 interpolated thresholds. It runs the same characterisation, converts with the model on that run's parameters and refers the model's thresholds to the array's inputs through the fitted pedestal. The worst difference from the thresholds located on the transistor array is given below, from `signoff sim signoff/latif.toml pair --corner C --at fast=1` on commit 7ef2b0b. Figure 2 shows both sets.
+
+| Parameter | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| Model against transistors, worst of 15 interpolated thresholds (agreement_mv) | 2 | 1.19 | 1.89 | 1.61 | mV |
+| Interpolated threshold 0 on the array's inputs, transistors | | 4.63 | 4.97 | 4.75 | mV |
+| Interpolated threshold 0 on the array's inputs, model | | 5.54 | 6.86 | 4.80 | mV |
+| CPU time of the bench, 63 conversions | | 1235 | 1454 | 1084 | s |
+
+![Figure 2. Interpolated thresholds from their tap midpoints, transistors and model](figures/threshold_errors.png)
+
+The model agrees best in the middle of the span. At the bottom pairs the fits' curvature at small differences sets the figure, which is largest at slow, where tau is longest.
+
+The mismatch bench locates all 31 thresholds of each seed on latif_array, maps them onto the model's offsets (comparator offsets from the main thresholds, time comparator offsets chosen so that each interpolated threshold lands where it was located) and converts a coherent sine at 10 MS/s. The sine spans VREFN to VREFP, holds 2047 cycles in 4096 samples (4.998 MHz) and passes through the model's sampler and the encoder RTL. SNDR comes from a sine fit at the known frequency, and DNL from the model's 31 thresholds. The table gives the worst of two seeds, from `signoff sim signoff/latif.toml mismatch --corner C --samples 2` on commit 7ef2b0b. The rows model_sndr, model_sndr_stretch and model_dnl_stretch take the worst of 8 seeds at each corner in CI. Figure 3 shows the spectrum of the worst seed.
+
+| Parameter | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| SNDR, worst seed | 27 (stretch 29) | 30.10 | 30.08 | 29.58 | dB |
+| DNL, worst seed | stretch 0.5 | 0.41 | 0.44 | 0.42 | LSB |
+| CPU time of the bench, 34 conversions | | 631 to 642 | 612 to 622 | 544 to 552 | s |
+
+![Figure 3. Model spectrum of the worst seed, fast corner](figures/spectrum.png)
+
+An ideal 5-bit quantizer gives 31.9 dB for the same record, and the model with zero offsets gives it within 0.2 dB (pytest case). The model's sine sees no noise, and the noise of section 4.4 would take at most 0.15 dB more.
+
+### 4.6 Area
+
+latif_tcomp and latif_slice are drawn, and the other blocks are not. The table gives the drawn areas (layout scripts in layout/, `signoff run signoff/latif_slice.toml` and `signoff run signoff/latif_tcomp.toml`).
+
+| Cell | Instances in latif_array | Area of one | Unit |
+|---|---|---|---|
+| latif_slice | 8 | 3716 | um2 |
+| latif_tcomp, seam | 7 | 43.5 | um2 |
+| latif_encoder, routed die | 1 | 12541 | um2 |
+
+The eight slices and seven seam time comparators take 0.030 mm2 before the ladder, the S/H, the clock and the wiring between them are drawn.
+
+![Figure 4. latif_slice layout](figures/latif_slice.png)
 
 ## 5. Blocks
 
