@@ -11,7 +11,7 @@ waveforms and benches (DR12 to DR20). The changes to the input path and the
 comparator tail were reviewed from the specification and the new plan alone
 before they were built (DR21 to DR27). DR28 to DR33 were met in the runs
 of the extracted slice and at the crossings of the specification's ranges,
-and DR34 to DR37 while the model, the encoder bench and its flow were built.
+and DR34 to DR38 while the model, the encoder bench and its flow were built.
 The table lists each finding with its
 severity, the fix and the test or run that covers it. A test that is not built
 yet is marked pending and stands in the pending list of the sign-off
@@ -57,7 +57,7 @@ configuration.
        switches carry only mismatch current, at least 160 um2 of rhigh in
        each ladder.
      - pair bench prints every tap at the fall of con; the recorded 1 MS/s
-       mismatch run is pending.
+       mismatch run (recorded runs, sections 4 and 5.3).
    * - DR5
      - Taps keep a third of every cycle's rejoin charge.
      - serious
@@ -68,13 +68,14 @@ configuration.
      - The analog configuration cannot include the locked file.
      - serious
      - The slice configuration stands alone with its own row.
-     - pending, with the slice layout.
+     - signoff/latif_slice.toml with its slice_interpolation row, run by CI.
    * - DR7
      - A change of FAST disturbs the taps.
      - minor
      - Parallel ladder pinned at vrefn; the first code after a change of FAST
        is not guaranteed.
-     - pending: a convert run that toggles FAST.
+     - FAST toggle run, ``make fast-toggle`` (recorded runs, sections 3 and
+       5.2): no code error, the first code after each change included.
    * - DR8
      - A truncated or garbled record can pass.
      - minor
@@ -99,8 +100,9 @@ configuration.
      - serious
      - latif_tcomp is drawn on its own too; seam ready wires carry loads equal
        to the slice's own.
-     - Seam loads are in latif_array; the extracted run is pending with the
-       layout.
+     - Seam loads are in latif_array; every bench of signoff/latif.toml
+       simulates the extracted tcomp and slice, and signoff/latif_tcomp.toml
+       holds the drawn time comparator to tcomp_offset.
    * - S1
      - Encoder slack rows rest on input delays that the plan never sets.
      - minor
@@ -343,6 +345,17 @@ configuration.
        encoder_input_hold runs the deck at -40 and 85 C at every corner.
      - latch_reset bench, encoder_input_hold row; encoder flow, hold slack
        at both Liberty corners.
+   * - DR38
+     - The sampler's time constant was fitted after the hold node had
+       settled at fast, on the rejoin kick's residue, and came out 9.28 ns;
+       the model then remembered the previous input, and the pair and
+       mismatch benches at fast stopped in the threshold search.
+     - serious
+     - The fit keeps only the tracking part of the step, and the model's
+       threshold search converts each level twice (design note on the
+       sampler fit).
+     - pytest case with a late switch and a settled kick; model_sample_tau
+       row (0.34, 0.62 and 0.55 ns at tt, slow and fast on commit 7ef2b0b).
 
 2. Isolated gates and common mode
 =================================
