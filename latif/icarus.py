@@ -66,13 +66,13 @@ def _run(command, folder):
     return done
 
 
-def build(folder, top, sources, image_name=None):
+def build(folder, top, sources, image_name=None, warnings=()):
     """Compiles the sources with iverilog -g2012 and returns the image."""
     for path in sources:
         if not pathlib.Path(path).is_file():
             raise IcarusError(f"{path} is missing")
     image = pathlib.Path(folder) / (image_name or f"{top}.vvp")
-    _run([_tool("iverilog"), "-g2012", "-s", top, "-o", str(image), *map(str, sources)], folder)
+    _run([_tool("iverilog"), "-g2012", *warnings, "-s", top, "-o", str(image), *map(str, sources)], folder)
     if not image.is_file():
         raise IcarusError(f"iverilog wrote no {image.name}")
     return image

@@ -12,24 +12,19 @@ import math
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import numpy
 
-from latif import sine
+from latif import icarus, sine
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODEL = ROOT / "model" / "latif_model.sv"
-ENCODER = ROOT / "rtl" / "latif_encoder.sv"
+MODEL = icarus.MODEL
+ENCODER = icarus.ENCODER
 
 # Coherent record at 10 MS/s, bin 2047 of 4096 (4.9976 MHz)
 SINE_SAMPLES = 4096
 SINE_CYCLES = 2047
 SINE_PERIOD_NS = 100.0
-
-# Icarus runs of a few seconds; a hung run is an error
-TIMEOUT = 600
 
 
 class ModelError(RuntimeError):
@@ -123,40 +118,16 @@ def ideal(vdd=1.2, vrefn=0.55, vrefp=1.05, side=Side(1.0, 0.1, 5.0), **others):
 
 # --- Icarus ------------------------------------------------------------------
 
-def _tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise ModelError(f"{name} is not installed")
-    return path
-
-
-def _run(command, folder):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{command[0]} ran past {TIMEOUT} s") from None
-    if done.returncode != 0 or "FATAL" in done.stdout or "error" in done.stderr.lower():
-        raise ModelError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
-
-
-def _build(folder, top, sources):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{top}.vvp"
-    _run([_tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, sources)], folder)
-    return image
-
-
 def _simulate(parameters, folder, top, sources, plusargs):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = _build(folder, top, sources)
     path = folder / f"{top}.parameters"
     parameters.write(path)
-    output = _run([_tool("vvp"), "-n", str(image), f"+model={path}", *plusargs], folder)
-    (folder / f"{top}.log").write_text(output)
-    return output
+    try:
+        image = icarus.build(folder, top, sources, warnings=("-Wall",))
+        return icarus.simulate(image, folder, [f"+model={path}", *plusargs])
+    except icarus.IcarusError as error:
+        raise ModelError(str(error)) from None
 
 
 def thresholds(parameters, folder):

@@ -10,13 +10,13 @@ import shutil
 import numpy
 import pytest
 
-from latif import model, sine
+from latif import icarus, model, sine
 
 IDEAL_5_BIT = 6.02 * 5 + 1.76
 
 
 @pytest.fixture(autouse=True)
-def icarus():
+def icarus_installed():
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
 
@@ -124,19 +124,19 @@ def test_numpy_values_are_written_as_plain_numbers(tmp_path):
 
 @pytest.mark.parametrize("bad", ["comparator 3 0.6\n", "nokey 1\n", "comparator 16 0 0 1 1 1 1 1 1\n"])
 def test_bad_parameter_file_fails(tmp_path, bad):
-    image = model._build(tmp_path, "latif_model_thresholds",
+    image = icarus.build(tmp_path, "latif_model_thresholds",
                          [model.MODEL, model.ROOT / "model" / "latif_model_thresholds.sv"])
     path = tmp_path / "bad"
     path.write_text(bad)
-    with pytest.raises(model.ModelError):
-        model._run(["vvp", "-n", str(image), f"+model={path}"], tmp_path)
+    with pytest.raises(icarus.IcarusError):
+        icarus.simulate(image, tmp_path, [f"+model={path}"])
 
 
 def test_missing_parameter_file_fails(tmp_path):
-    image = model._build(tmp_path, "latif_model_thresholds",
+    image = icarus.build(tmp_path, "latif_model_thresholds",
                          [model.MODEL, model.ROOT / "model" / "latif_model_thresholds.sv"])
-    with pytest.raises(model.ModelError):
-        model._run(["vvp", "-n", str(image), f"+model={tmp_path / 'none'}"], tmp_path)
+    with pytest.raises(icarus.IcarusError):
+        icarus.simulate(image, tmp_path, [f"+model={tmp_path / 'none'}"])
 
 
 def test_non_positive_tau_is_refused():
