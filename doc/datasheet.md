@@ -177,7 +177,7 @@ Every bench that uses the model first characterises the transistors at its own c
 | T_strobe, CLK fall to the rise of ckc | 4.48 | 5.25 | 3.88 | ns |
 | tau, least and greatest of the 32 fits | 102 to 150 | 166 to 275 | 69 to 135 | ps |
 | Worst fit residual | 11.9 | 14.7 | 11.8 | ps |
-| Decision time 1 mV from a threshold, latest comparator | 6.86 | 9.04 | 5.85 | ns |
+| Decision time of comparator 0, 1 mV from its threshold, slower side | 6.86 | 9.04 | 5.85 | ns |
 | Time comparator offset, extracted | -0.44 | -0.13 | -0.54 | ps |
 | Sampler time constant | 0.34 | 0.62 | 0.55 | ns |
 | Held value at the gates less VIN, mid-scale | 1.16 | 1.84 | 1.73 | mV |
