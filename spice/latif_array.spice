@@ -32,9 +32,11 @@ Xt11 rdy11 rdy12 tc11 vdd vss latif_tcomp
 Xt13 rdy13 rdy14 tc13 vdd vss latif_tcomp
 
 * End dummies
-* Comparators 0 and 15 see the same second NAND load as the others.
-Xdlo vss rdy0 dlo vdd vss latif_tcomp
-Xdhi rdy15 vss dhi vdd vss latif_tcomp
+* Comparators 0 and 15 see the same second NAND load as the others. The free
+* input sits on vdd, the state of a neighbour that has already decided, so
+* the dummy holds its state as the ready rises and adds no Miller load.
+Xdlo vdd rdy0 dlo vdd vss latif_tcomp
+Xdhi rdy15 vdd dhi vdd vss latif_tcomp
 
 * Seam ready wires, equal to the wires inside a slice
 Xw0 rdy0 vss cparasitic c=3f
