@@ -115,6 +115,7 @@ class _Rig:
     """Conversion n samples at n*per + per/2 and is read just before (n+1)*per."""
 
     warmup = 2
+    steps = {0: STEPS, 1: STEPS}
 
     def __init__(self, corner, lines, sources, log, conversions):
         self.corner = corner
@@ -124,7 +125,7 @@ class _Rig:
         try:
             # The step bounds the time step, so it sets the points a conversion.
             stop = (self.warmup + conversions + 1) * corner.period
-            self.session.transient(corner.period / STEPS, stop)
+            self.session.transient(corner.period / self.steps[corner.fast], stop)
             for _ in range(self.warmup):
                 self._step()
         except BaseException:
@@ -257,6 +258,11 @@ class ArrayRig(_Rig):
     taps = [f"xarray.tap{j}" for j in range(16)]
     readies = [f"xarray.rdy{j}" for j in range(16)]
 
+    # Between its edges the array only settles, and the truncation error
+    # sets the step there once the limit is 2 ns instead of 0.5 ns. That
+    # drops a fifth of the points of a conversion at 10 MS/s.
+    steps = {0: STEPS, 1: 50}
+
     def __init__(self, corner, log, conversions):
         lines = [
             "* latif_array rig",
@@ -265,6 +271,8 @@ class ArrayRig(_Rig):
             f'.include "{_stdcells()}"',
             f".param fast={corner.fast}",
             f'.include "{ROOT}/benches/array_rig.inc"',
+            # KLU factors this matrix in under half the time of Sparse 1.3
+            ".option klu",
         ]
         for j in range(16):
             lines += [f"Vs{j} s{j} 0 dc {corner.threshold(2 * j + 1)}",
