@@ -70,14 +70,14 @@ The planted faults are patches in tests/faults/ that `signoff run` applies to a 
 
 The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
 
-The benches cost the following CPU time. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason).
+The benches cost the following CPU time. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason). The array rig of the command benches factors with KLU and limits its step to 2 ns at 10 MS/s, which saves about 17% of a conversion (`doc/notes/bench-cost.md`). CPU seconds on the shared machine move with its load by about as much.
 
 | Bench | Conversions a run | CPU seconds a run | Source |
 |---|---|---|---|
-| pair | 63 (45 on latif_array, 18 on latif_core) | 1084 to 1454 | commit 7ef2b0b, three corners |
+| pair | 63 (43 on latif_array, 20 on latif_core) | 1106 to 1271 | commit a8bc8da, three corners |
 | characterise | 25 | 402 to 466 | commit 7ef2b0b, three corners |
 | resolve | | 533 | CI run of d707389, slow |
-| mismatch | 34 | 544 to 642 | commit 7ef2b0b, two seeds at each corner |
+| mismatch | 34 (30 on latif_array, 4 on latif_core) | 552 to 663 | commit a8bc8da, one seed at each corner |
 | convert | | 850 to 1005 | CI run of 6499a96 |
 | jump | | 685 to 793 | CI run of 6499a96 |
 | power | | about 590 | CI run of 6499a96 |
