@@ -51,6 +51,8 @@ The pair bench holds no mismatch. Its runs before and after the change are `sign
 
 The thresholds located on transistors held within a cell at every corner. At tt the array pass placed main threshold 3 one cell (0.122 mV) lower, which moves every sweep point of comparator 3 with it. The model's interpolated thresholds moved more than a cell, nearly the same for all 15 at a corner but not in the same direction at every corner (+0.09 to +0.33 mV at tt and slow, -0.11 to -0.24 mV at fast), and agreement_mv with them. The model's thresholds come from decision times fitted across many conversions, so they take in the timing of each conversion as a whole, which the race inside one conversion does not. In eight conversions of the array pass's sweep at tt, run in both rigs with the same inputs, the rise of ckc after the CLK fall moved by 0.1 to 3.0 ps, differently in each conversion, and every comparator's decision time moved with it (by -2.9 to +1.5 ps, on average 1.1 ps more below the thresholds than above them). Each half of the change does this alone: the larger step moved the rise of ckc by up to 4.0 ps, and KLU, whose differences start at the level of rounding, by up to 3.7 ps. At about 8 ps/mV a comparator one LSB from its threshold, a picosecond or two between the two sides of a fit is a few tenths of a millivolt at an interpolated threshold. The model's figures therefore hold a numerical scatter of about 0.3 mV at trtol=0.5 whatever the largest step, and the runs before and after the change are two draws of it.
 
+The characterise bench uses the same array pass as the pair bench, and it was not run before and after the change.
+
 ## 4. Levers not taken
 
 A shorter period on the array would move the figures. The residue of the gate kicks on the taps decays in about 22 ns at slow (see the note on the pair bracket centre), and at tt a 60 ns period changed 4 of 155 decisions in five conversions with inputs up to one LSB from the main thresholds (one of the four also changes with KLU alone). That points to shifts of several tenths of a millivolt, more than a cell. With the 2 ns limit the track and hold parts of the period hold only about 50 of 510 points, so little is left to save there.
