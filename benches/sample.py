@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
 # benches/sample.py
-# Sample deck with the comparator nodes of the netlist in use
+# Sample decks with the comparator nodes of the netlist in use
 # -----------------------------------------------------------------------------
-"""Runs benches/sample.sp in batch ngspice and prints its measures.
+"""Runs a deck on latif_core in batch ngspice and prints its measures.
 
-The deck probes the gates of comparators 0 and 15 by their schematic names
+The deck (benches/sample.sp unless another is named, with the figures it
+must print) probes the gates of comparators 0 and 15 by their schematic names
 (xs0.xa.gp). An extracted latif_slice is flat and names the same net
 xs0.xa_gp, so the deck is rewritten with the names that the netlist holds.
 """
@@ -18,8 +19,12 @@ import sys
 from latif.ngspice import ERROR_PATTERN
 from latif.rig import ROOT, _stdcells, comparator_node, corner_from_environment
 
-DECK = ROOT / "benches" / "sample.sp"
-FIGURES = ("gate_error_mv", "pedestal_mv")
+LEVELS = ("055", "065", "080", "095", "105")
+DECKS = {
+    "sample": ("gate_error_mv", "pedestal_mv"),
+    "aperture": tuple(f"{kind}_{k}" for k in range(1, 2 * len(LEVELS) + 1) for kind in ("pin", "gate")),
+}
+SLOPE = re.compile(r"^\.param\s+slope\s*=\s*(\S+)\s*$", re.MULTILINE)
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NODE = re.compile(r"\bxs(\d+)\.(xa|xb)\.(\w+)")
 
@@ -42,16 +47,17 @@ def rewrite(corner, text):
     return NODE.sub(rename, body)
 
 
-def deck(corner):
+def deck(corner, name="sample"):
+    source = ROOT / "benches" / f"{name}.sp"
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     cells = _stdcells()
     models = sorted((kit / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    body = rewrite(corner, DECK.read_text())
+    body = rewrite(corner, source.read_text())
     if not body.rstrip().endswith(".end"):
-        raise SystemExit(f"{DECK} does not end with .end")
+        raise SystemExit(f"{source} does not end with .end")
     body = body.rstrip()[:-len(".end")]
     return "\n".join([
-        "LATIF sample on the netlist in use",
+        f"LATIF {name} on the netlist in use",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f'.include "{cells}"',
@@ -85,14 +91,49 @@ def measures(output):
     return numbers
 
 
-def main():
+def ramp_slope(text):
+    """Slope of the aperture deck's ramps (V/s), from its .param line."""
+    found = SLOPE.findall(text)
+    if len(found) != 1:
+        raise SystemExit("the aperture deck sets no single ramp slope")
+    return float(found[0])
+
+
+def instants(numbers, slope):
+    """Sampling instant at each level from its rising and falling ramp (ns).
+
+    The gate holds the pin's value at the instant plus the pedestal, and the
+    pedestal is the same on both ramps of a level, so half the difference of
+    (gate - pin) on the two, over the slope, is the instant against the
+    fall of ph1e. A negative instant lies before it.
+    """
+    result = {}
+    for index, level in enumerate(LEVELS):
+        up, down = 2 * index + 1, 2 * index + 2
+        rising = numbers[f"gate_{up}"] - numbers[f"pin_{up}"]
+        falling = numbers[f"gate_{down}"] - numbers[f"pin_{down}"]
+        result[level] = (rising - falling) / (2 * slope) * 1e9
+    return result
+
+
+def aperture_figures(numbers, slope):
+    instant = instants(numbers, slope)
+    figures = {f"instant_{level}_ns": value for level, value in instant.items()}
+    figures["spread_ns"] = max(instant.values()) - min(instant.values())
+    return figures
+
+
+def main(arguments):
+    name = arguments[0] if arguments else "sample"
+    if name not in DECKS or len(arguments) > 1:
+        raise SystemExit(f"usage: sample.py [{' | '.join(DECKS)}]")
     corner = corner_from_environment()
-    path = corner.folder / "sample_run.sp"
-    path.write_text(deck(corner))
+    path = corner.folder / f"{name}_run.sp"
+    path.write_text(deck(corner, name))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (corner.folder / "sample_run.log").write_text(output)
+    (corner.folder / f"{name}_run.log").write_text(output)
 
     errors = [line for line in output.splitlines() if ERROR_PATTERN.search(line)]
     if result.returncode or errors:
@@ -100,14 +141,17 @@ def main():
         return 1
 
     numbers = measures(output)
-    missing = [name for name in FIGURES if name not in numbers]
+    missing = [figure for figure in DECKS[name] if figure not in numbers]
     if missing:
         print("not measured: " + ", ".join(missing))
         return 1
-    for name, value in numbers.items():
-        print(f"{name} = {value:.6g}")
+    if name == "aperture":
+        slope = ramp_slope((ROOT / "benches" / "aperture.sp").read_text())
+        numbers.update(aperture_figures(numbers, slope))
+    for figure, value in numbers.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
