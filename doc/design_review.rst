@@ -12,6 +12,11 @@ comparator tail were reviewed from the specification and the new plan alone
 before they were built (DR21 to DR27). DR28 to DR33 were met in the runs
 of the extracted slice and at the crossings of the specification's ranges,
 and DR34 to DR38 while the model, the encoder bench and its flow were built.
+DR39 to DR49 come from a review of the drawn cut, its netlists, benches and
+model, with a clean-clone CI run. The push from ckc, the lower-current tail,
+the filtered tail bias and the buffered ready were then reviewed from the
+specification and the new plan alone before they were built (DR50 to DR57,
+the findings that a check did not refute).
 The table lists each finding with its
 severity, the fix and the test or run that covers it. A test that is not built
 yet is marked pending and stands in the pending list of the sign-off
@@ -356,6 +361,155 @@ configuration.
        sampler fit).
      - pytest case with a late switch and a settled kick; model_sample_tau
        row (0.34, 0.62 and 0.55 ns at tt, slow and fast on commit 7ef2b0b).
+   * - DR39
+     - The end dummy time comparators held their free input on vss, so
+       they switched as rdy0 and rdy15 rose and loaded them with Miller
+       charge that no interior ready sees; comparators 0 and 15 looked
+       slower, which pushed pair 0 up and pair 14 down.
+     - serious
+     - The free input is on vdd, the state of a neighbour that has
+       already decided.
+     - pair bench at every corner, before (CI run of commit b65a6fb) and
+       after (session runs of commit 12328c7): worst 5.01, 5.14 and
+       5.69 mV to 4.71, 4.79 and 5.69 mV at tt, slow and fast.
+   * - DR40
+     - An interpolated threshold lies one LSB from each tap, not half an
+       LSB, so the design notes and the decision-time deck took every
+       ps-to-mV conversion at half its size, and the characterisation's
+       sweeps of 0.75 LSB stop short of the point where the model is
+       judged.
+     - serious
+     - The push trials of this cut were judged on the pair bench, not on
+       the deck. The sweeps to 1.25 LSB and the corrected notes belong to
+       the model's rework and are listed in the pending list (model_vin).
+     - pair bench; model_agreement at every corner.
+   * - DR41
+     - The floating gates follow the falling tail and starve the tail
+       device at the bottom of the span, so comparator 0 decides 0.35 ns
+       later than comparator 4 at tt and interpolated threshold 0 sits 4
+       to 5 mV high; the push that cures it did not fit the power margin.
+     - serious
+     - @@DR41
+     - pair bench at every corner on the extracted slice; slice_interpolation;
+       power rows; every sigma row.
+   * - DR42
+     - vt was vrefn itself, so the 16 tails kicked the bottom reference at
+       every compare and reset edge, and a finite reference impedance
+       would move vt and tap 0 together.
+     - serious
+     - @@DR42
+     - power bench by rail; pair bench; start-up deck.
+   * - DR43
+     - The sampling instant moves with the level at the slow corner, and
+       the model's sampler has one time constant.
+     - serious
+     - Circuit half: row sampling_instant of the project's own (aperture
+       deck, limit 0.5 ns). The cause is that the comparator gates hold
+       the sample, not C_H (DR20), behind switches that are weak at 0.55
+       to 0.65 V at slow; four attempts on the switches are in the design
+       note on the sampling instant and the row stays open. Model half:
+       listed in the pending list (model_vin).
+     - aperture deck at every corner: spread 0.34, 2.03 and 0.11 ns at tt,
+       slow and fast (session runs of commit b53cc47).
+   * - DR44
+     - model_agreement compares the model on the array's inputs, while the
+       pair bench refers its thresholds to VIN.
+     - serious
+     - Not built in this cut; listed in the pending list (model_vin).
+     - model_agreement.
+   * - DR45
+     - No planted circuit fault moves a model figure.
+     - serious
+     - Not built in this cut; listed in the pending list (fault_model).
+     - its fault entry.
+   * - DR46
+     - CI took 108 minutes against a limit of 120.
+     - serious
+     - @@DR46
+     - CI time of the closing run.
+   * - DR47
+     - Parts of the model are not fitted (reset delay, deadline, one
+       time-comparator offset for all 15, the 'edge' marker dropped).
+     - minor
+     - Not built in this cut; listed in the pending list (model_vin).
+     - model rows.
+   * - DR48
+     - The ready edge is a slow ramp at the time comparator (420 ps 20 to
+       80% at one LSB at fast), so a symmetric load becomes a delay that
+       depends on the common mode, and the tcomp bench timed the latch on
+       kit-NAND edges.
+     - minor
+     - @@DR48
+     - tcomp bench on StrongArm readies; recorded run of tc against the
+       input near interpolated thresholds 0 and 14.
+   * - DR49
+     - README and datasheet figures from runs outside CI, and one quantity
+       given two values.
+     - minor
+     - The README table and the datasheet quote the closing CI run.
+     - closing note.
+   * - DR50
+     - An NMOS push with its gate on ckc grades with the tap level but not
+       across corners (its charge at comparator 0 at slow is a third of
+       its tt value), and it divides every gate-referred offset by
+       (1 - k').
+     - serious
+     - The push is a linear cap_cmim from ckc onto each gate.
+     - pair bench at slow and fast; sigma rows.
+   * - DR51
+     - A fixed-seed sample sigma of 8 seeds passes 4 mV reliably only
+       when the true sigma is near 2.4 mV, and the top comparators' pair
+       has about 46 mV of saturation margin at 1.03 V with a 1.08 V supply
+       whatever the tail current.
+     - serious
+     - Holds. The top comparators are not reworked in this cut; the 8
+       seeds at slow and fast stay in the pending list (sigma_slow_fast).
+     - mismatch bench, 8 seeds at slow and fast.
+   * - DR52
+     - The plan's power split (VDD 100.2, VREFP 17.1, VREFN 12.3 uW)
+       sums to 129.6 uW, not the 116.8 uW printed.
+     - serious
+     - The split was wrong, not the total: the power deck sums all three
+       rails by magnitude (89.9, 14.4 and 11.8 uW, total 116.0 uW at tt,
+       10 MS/s, session run of commit 12328c7). The datasheet gives the
+       split by block and rail from a deck of its own.
+     - power bench; power split deck.
+   * - DR53
+     - The CPU of the benches, recomputed from the plan's table, is 82 to
+       98 minutes of ideal 8-core time, over the 75-minute bar.
+     - serious
+     - See DR46.
+     - CI time of the closing run.
+   * - DR54
+     - CMOS switches of 2 and 4 um at L = 0.13 um are 48 kOhm at 0.55 V
+       at slow, so the top-plate and isolation switches would be dead at
+       the bottom of the span.
+     - serious
+     - Does not hold for the sizes used: the 40/0.4 um top-plate NMOS is
+       0.29 kOhm at 0.55 V at slow, and the sample bench settles the
+       gates after full-scale steps. The dip near 0.6 V that it points at
+       is real and sets the sampling instant (DR43).
+     - sample and aperture decks at slow.
+   * - DR55
+     - The interpolation budget sums to exactly 3.0 mV and has no line for
+       a systematic comparator offset, which counts in full against the
+       taps.
+     - minor
+     - Holds as a remark; the pair bench prints the taps and every
+       interpolated threshold against the taps as read.
+     - pair bench.
+   * - DR56
+     - vt's filter needs a start-up time that an operating point hides.
+     - minor
+     - @@DR56
+     - start-up deck.
+   * - DR57
+     - The order of FAST and a change of clock rate is not stated; with
+       the main ladder alone at 10 MHz the taps are ten times softer.
+     - minor
+     - The datasheet asks FAST to rise before the clock speeds up and to
+       fall after it slows down.
+     - FAST toggle run (recorded runs).
 
 2. Isolated gates and common mode
 =================================
