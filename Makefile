@@ -26,11 +26,21 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails if any of them fails.
+# The two drawn cells run beside the converter, whose benches leave cores
+# idle near their end; their logs are printed once all three are done.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: build
 	cat signoff/pending
-	status=0; for config in signoff/latif_tcomp.toml signoff/latif_slice.toml signoff/latif.toml; do \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	mkdir -p $(SIGNOFF_LOGS)
+	status=0; \
+	signoff run signoff/latif_tcomp.toml > $(SIGNOFF_LOGS)/latif_tcomp.log 2>&1 & tcomp=$$!; \
+	signoff run signoff/latif_slice.toml > $(SIGNOFF_LOGS)/latif_slice.log 2>&1 & slice=$$!; \
+	signoff run signoff/latif.toml || status=1; \
+	wait $$tcomp || status=1; \
+	wait $$slice || status=1; \
+	cat $(SIGNOFF_LOGS)/latif_tcomp.log $(SIGNOFF_LOGS)/latif_slice.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
