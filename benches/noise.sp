@@ -39,10 +39,16 @@ Vsrc vsrc  0 dc {vcm0} ac 1
 * 50 mV below vdd, which is where the drain difference peaks.
 
 Vddc vddc 0 {vdd}
-Vvt  vtd  0 {vrefn}
-Rvt  vtd  vtc 20
-Vvl  vld  0 {vrefn}
-Rvl  vld  vtl 20
+Vrn  vrn  0 {vrefn}
+Rrn  vrn  vrefn 20
+
+* Tail bias of each pair of comparators, a share of the array's vt filter
+* Two of the array's sixteen tails, so the resistor is eight times and the
+* capacitor an eighth of latif_array's.
+XRvc vtc vrefn 0 rhigh w=0.5u l=1.48u b=0
+XCvc vtc 0 cap_cmim w=50u l=50u
+XRvl vtl vrefn 0 rhigh w=0.5u l=1.48u b=0
+XCvl vtl 0 cap_cmim w=50u l=50u
 
 * Integration time
 * The inputs sit 1 mV apart so that the latch resolves.

@@ -16,8 +16,14 @@ LATIF slice: interpolated threshold of latif_slice from its tap midpoint
 * Supplies and references
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
-Vvt  vtd  0 {vrefn}
-Rvt  vtd  vt 20
+Vrn  vrn  0 {vrefn}
+Rrn  vrn  vrefn 20
+
+* Tail bias, a share of the array's vt filter
+* Two of the array's sixteen tails, so the resistor is eight times and the
+* capacitor an eighth of latif_array's, which keeps the dip and the recovery.
+XRvt vt vrefn 0 rhigh w=0.5u l=1.48u b=0
+XCvt vt 0 cap_cmim w=50u l=50u
 
 * Clocks from kit cells
 * ckc, con and conb follow the edges of latif_clock at the typical corner:

@@ -11,16 +11,24 @@
 * Reference ladder
 Xladder vrefp vrefn fast tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss latif_ladder
 
+* Tail bias
+* vt is vrefn through an RC of its own, so the tail gates' charge at every
+* compare and reset edge lands on Cvt, not on the bottom reference and tap 0.
+* The gates draw no DC current and the resistor drops nothing. 30 pF holds
+* the dip at the start of a compare near 7 mV at tt, and 15 ns lets vt
+* recover well within the half period at 10 MS/s.
+XRvt vt vrefn vss rhigh w=2u l=0.74u b=0
+XCvt vt vss cap_cmim w=141.4u l=141.4u
+
 * Slices
-* The tail bias vt is vrefn itself, so no bias block is needed.
-Xs0 in0 in1 tap0 tap1 ckc con conb vrefn th0 th1 rdy0 rdy1 tc0 vdd vss latif_slice
-Xs1 in2 in3 tap2 tap3 ckc con conb vrefn th2 th3 rdy2 rdy3 tc2 vdd vss latif_slice
-Xs2 in4 in5 tap4 tap5 ckc con conb vrefn th4 th5 rdy4 rdy5 tc4 vdd vss latif_slice
-Xs3 in6 in7 tap6 tap7 ckc con conb vrefn th6 th7 rdy6 rdy7 tc6 vdd vss latif_slice
-Xs4 in8 in9 tap8 tap9 ckc con conb vrefn th8 th9 rdy8 rdy9 tc8 vdd vss latif_slice
-Xs5 in10 in11 tap10 tap11 ckc con conb vrefn th10 th11 rdy10 rdy11 tc10 vdd vss latif_slice
-Xs6 in12 in13 tap12 tap13 ckc con conb vrefn th12 th13 rdy12 rdy13 tc12 vdd vss latif_slice
-Xs7 in14 in15 tap14 tap15 ckc con conb vrefn th14 th15 rdy14 rdy15 tc14 vdd vss latif_slice
+Xs0 in0 in1 tap0 tap1 ckc con conb vt th0 th1 rdy0 rdy1 tc0 vdd vss latif_slice
+Xs1 in2 in3 tap2 tap3 ckc con conb vt th2 th3 rdy2 rdy3 tc2 vdd vss latif_slice
+Xs2 in4 in5 tap4 tap5 ckc con conb vt th4 th5 rdy4 rdy5 tc4 vdd vss latif_slice
+Xs3 in6 in7 tap6 tap7 ckc con conb vt th6 th7 rdy6 rdy7 tc6 vdd vss latif_slice
+Xs4 in8 in9 tap8 tap9 ckc con conb vt th8 th9 rdy8 rdy9 tc8 vdd vss latif_slice
+Xs5 in10 in11 tap10 tap11 ckc con conb vt th10 th11 rdy10 rdy11 tc10 vdd vss latif_slice
+Xs6 in12 in13 tap12 tap13 ckc con conb vt th12 th13 rdy12 rdy13 tc12 vdd vss latif_slice
+Xs7 in14 in15 tap14 tap15 ckc con conb vt th14 th15 rdy14 rdy15 tc14 vdd vss latif_slice
 
 * Time comparators across the slice seams
 Xt1 rdy1 rdy2 tc1 vdd vss latif_tcomp
@@ -74,13 +82,8 @@ Xwtc12 tc12 vss cparasitic c=2f
 Xwtc13 tc13 vss cparasitic c=2f
 Xwtc14 tc14 vss cparasitic c=2f
 
-* Reference decoupling
-* The 16 tail gates load vrefn at every compare edge; 2 pF keeps that step
-* under 10 mV.
-XCdrn vrefn vss cap_cmim w=36.5u l=36.5u
-
 * Reference and clock wires
-Xwvt vrefn vss cparasitic c=40f
+Xwvt vt vss cparasitic c=40f
 Xwck ckc vss cparasitic c=60f
 Xwcon con vss cparasitic c=60f
 Xwconb conb vss cparasitic c=60f
