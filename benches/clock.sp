@@ -23,6 +23,10 @@ Vddb vddb 0 {vdd}
 Vrn  vrn  0 {vrefn}
 Rrn  vrn  vrefn 20
 
+* Tail bias through the array's vt filter
+XRvt vt vrefn 0 rhigh w=2u l=0.74u b=0
+XCvt vt 0 cap_cmim w=141.4u l=141.4u
+
 * Clock through a kit buffer
 * Three periods at 10 MHz, then two at 1 MHz from t1. CLK starts high.
 Vclk clkd 0 pwl(0 {vdd}
@@ -44,22 +48,22 @@ Xsh  vin hold ph1e ph1 ph1b vdds 0 latif_sample
 Xwhold hold 0 cparasitic c=80f
 
 * Comparators on ckc, con and conb
-Xcmp0  hold tap0  ckc con conb vrefn th0  rdy0  vdd 0 latif_strongarm
-Xcmp1  hold tap1  ckc con conb vrefn th1  rdy1  vdd 0 latif_strongarm
-Xcmp2  hold tap2  ckc con conb vrefn th2  rdy2  vdd 0 latif_strongarm
-Xcmp3  hold tap3  ckc con conb vrefn th3  rdy3  vdd 0 latif_strongarm
-Xcmp4  hold tap4  ckc con conb vrefn th4  rdy4  vdd 0 latif_strongarm
-Xcmp5  hold tap5  ckc con conb vrefn th5  rdy5  vdd 0 latif_strongarm
-Xcmp6  hold tap6  ckc con conb vrefn th6  rdy6  vdd 0 latif_strongarm
-Xcmp7  hold tap7  ckc con conb vrefn th7  rdy7  vdd 0 latif_strongarm
-Xcmp8  hold tap8  ckc con conb vrefn th8  rdy8  vdd 0 latif_strongarm
-Xcmp9  hold tap9  ckc con conb vrefn th9  rdy9  vdd 0 latif_strongarm
-Xcmp10 hold tap10 ckc con conb vrefn th10 rdy10 vdd 0 latif_strongarm
-Xcmp11 hold tap11 ckc con conb vrefn th11 rdy11 vdd 0 latif_strongarm
-Xcmp12 hold tap12 ckc con conb vrefn th12 rdy12 vdd 0 latif_strongarm
-Xcmp13 hold tap13 ckc con conb vrefn th13 rdy13 vdd 0 latif_strongarm
-Xcmp14 hold tap14 ckc con conb vrefn th14 rdy14 vdd 0 latif_strongarm
-Xcmp15 hold tap15 ckc con conb vrefn th15 rdy15 vdd 0 latif_strongarm
+Xcmp0  hold tap0  ckc con conb vt th0  rdy0  vdd 0 latif_strongarm
+Xcmp1  hold tap1  ckc con conb vt th1  rdy1  vdd 0 latif_strongarm
+Xcmp2  hold tap2  ckc con conb vt th2  rdy2  vdd 0 latif_strongarm
+Xcmp3  hold tap3  ckc con conb vt th3  rdy3  vdd 0 latif_strongarm
+Xcmp4  hold tap4  ckc con conb vt th4  rdy4  vdd 0 latif_strongarm
+Xcmp5  hold tap5  ckc con conb vt th5  rdy5  vdd 0 latif_strongarm
+Xcmp6  hold tap6  ckc con conb vt th6  rdy6  vdd 0 latif_strongarm
+Xcmp7  hold tap7  ckc con conb vt th7  rdy7  vdd 0 latif_strongarm
+Xcmp8  hold tap8  ckc con conb vt th8  rdy8  vdd 0 latif_strongarm
+Xcmp9  hold tap9  ckc con conb vt th9  rdy9  vdd 0 latif_strongarm
+Xcmp10 hold tap10 ckc con conb vt th10 rdy10 vdd 0 latif_strongarm
+Xcmp11 hold tap11 ckc con conb vt th11 rdy11 vdd 0 latif_strongarm
+Xcmp12 hold tap12 ckc con conb vt th12 rdy12 vdd 0 latif_strongarm
+Xcmp13 hold tap13 ckc con conb vt th13 rdy13 vdd 0 latif_strongarm
+Xcmp14 hold tap14 ckc con conb vt th14 rdy14 vdd 0 latif_strongarm
+Xcmp15 hold tap15 ckc con conb vt th15 rdy15 vdd 0 latif_strongarm
 
 * Comparator output wires
 * latif_strongarm is drawn only inside the slice and its schematic has no
@@ -179,6 +183,12 @@ Xwconb conb 0 cparasitic c=60f
 .meas tran min_gap_ns param='min(min(min(gap_ckreg_ckc_ns, gap_ckc_ph1_ns), min(gap_ph1e_ph1_ns, gap_ph1_ph1e_ns)), min(min(gap_ph1e_con_ns, gap_con_ckc_ns), gap_reset_rejoin_ns))'
 .meas tran clk_to_ckc_ns     param='(t_ckc_r - t_clk_fall)*1e9'
 .meas tran rejoin_ns         param='(t_con_r - t_ckc_f)*1e9'
+
+* ckc edges, 20 to 80 percent
+.meas tran ckc_rise trig v(ckc) val={0.2*vdd} rise=2 targ v(ckc) val={0.8*vdd} rise=2
+.meas tran ckc_fall trig v(ckc) val={0.8*vdd} fall=2 targ v(ckc) val={0.2*vdd} fall=2
+.meas tran ckc_rise_ps param='ckc_rise*1e12'
+.meas tran ckc_fall_ps param='ckc_fall*1e12'
 
 * Supply power over one period at each rate
 .meas tran i_clock_fast avg i(Vddc) from={fper+10n}    to={2*fper+10n}
