@@ -1,61 +1,102 @@
 LATIF tcomp: input-referred time offset of latif_tcomp
 * ============================================================================
-* tcomp.sp   Time offset of the time comparator
+* tcomp.sp   Time offset of the time comparator on StrongArm readies
 * ============================================================================
 
+.include spice/latif_strongarm.spice
 .include spice/latif_tcomp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param skew  = 0
-.param tedge = 1n
+.param lsb   = {(vrefp - vrefn) / 32}
+.param vtap  = {vrefn + 15*lsb}
+.param delta = 0
 
-* Supplies
+* Supplies and references
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
+Vss  vss  0 0
+Vrn  vrn  0 {vrefn}
+Rrn  vrn  vrefn 20
+
+* Tail bias, a share of the array's vt filter
+* Two of the array's sixteen tails, so the resistor is eight times and the
+* capacitor an eighth of latif_array's, which keeps the dip and the recovery.
+XRvt vt vrefn 0 rhigh w=0.5u l=1.48u b=0
+XCvt vt 0 cap_cmim w=50u l=50u
+
+* Clocks from kit cells
+* The edges of latif_clock at the typical corner for one conversion: con and
+* conb switch 2.3 ns and ckc rises 2.9 ns after the CLK fall at tfall.
+.param tfall = 5n
+.param toff  = {tfall+2.3n}
+.param tck   = {tfall+2.9n}
+Vckc  ckcd  0 pwl(0 0 {tck-0.5n} 0 {tck+0.5n} {vdd})
+Vcon  cond  0 pwl(0 {vdd} {toff-0.5n} {vdd} {toff+0.5n} 0)
+Vconb conbd 0 pwl(0 0 {toff-0.5n} 0 {toff+0.5n} {vdd})
+Xbckc  ckc  ckcd  vddb 0 sg13g2_buf_2
+Xbcon  con  cond  vddb 0 sg13g2_buf_2
+Xbconb conb conbd vddb 0 sg13g2_buf_2
+
+* Clock loads of the other 14 comparators of the array
+Cckc  ckc  0 310f
+Ccon  con  0 215f
+Cconb conb 0 215f
 
 * Ready drivers
-* Each ready is a kit NAND whose second input stays high, as the undecided
-* output of a StrongArm does, fed through a kit buffer from a 1 ns PWL edge.
-* skew is the lead of rhi over rlo at the PWL sources.
-Vlo  outlod 0 pwl(0 {vdd} {tedge + skew/2} {vdd} {tedge + skew/2 + 1n} 0)
-Vhi  outhid 0 pwl(0 {vdd} {tedge - skew/2} {vdd} {tedge - skew/2 + 1n} 0)
-Xblo outlo outlod vddb 0 sg13g2_buf_1
-Xbhi outhi outhid vddb 0 sg13g2_buf_1
-Xnlo rlo outlo vdd vddb 0 sg13g2_nand2_1
-Xnhi rhi outhi vdd vddb 0 sg13g2_nand2_1
+* Both comparators sit on one tap, through the ladder's tap impedance, so
+* their readies have the same shape. Comparator lo sees its input one LSB
+* above the tap and decides high, comparator hi one LSB below and decides
+* low, as the pair around an interpolated threshold does. delta moves both
+* inputs up, so that lo decides sooner and rlo leads.
+Vtap tapd 0 {vtap}
+Rtap tapd tap 10k
+Ctap tap  0 37.5f
+Vlo  inlod 0 {vtap + lsb + delta/2}
+Rlo  inlod inlo 1k
+Clo  inlo 0 0.2p
+Vhi  inhid 0 {vtap - lsb + delta/2}
+Rhi  inhid inhi 1k
+Chi  inhi 0 0.2p
+Xclo inlo tap ckc con conb vt thlo rlo vdd vss latif_strongarm
+Xchi inhi tap ckc con conb vt thhi rhi vdd vss latif_strongarm
 
 * Loads as in the array
-* Every ready also drives the neighbouring time comparator and 3 fF of wire,
-* and tc drives one encoder input.
-Xdut rlo rhi tc vdd 0 latif_tcomp
-Xnbl vss rlo tcl vdd 0 latif_tcomp
-Xnbh rhi vss tch vdd 0 latif_tcomp
-Vss  vss 0 0
-Cwlo rlo 0 3f
-Cwhi rhi 0 3f
+* Every ready carries the slice's ready wire and 3 fF of seam wire, and also
+* drives the neighbouring time comparator. th and tc each drive one encoder
+* input.
+Xdut rlo rhi tc vdd vss latif_tcomp
+Xnbl vss rlo tcl vdd vss latif_tcomp
+Xnbh rhi vss tch vdd vss latif_tcomp
+Xwlo rlo vss cparasitic c=18f
+Xwhi rhi vss cparasitic c=18f
+Xwtlo thlo vss cparasitic c=7f
+Xwthi thhi vss cparasitic c=7f
+Xelo thlo_n thlo vddb 0 sg13g2_inv_1
+Xehi thhi_n thhi vddb 0 sg13g2_inv_1
 Xenc code tc vddb 0 sg13g2_inv_1
 
 .control
 set num_threads=1
 
-* Bracket check, then bisection of the skew at which tc changes, read at
-* the end of each 5 ns run, to a final cell of 0.02 ps. A skew within 0.02 ps
-* of the offset can leave the latch undecided 1 ns after the readies rise.
-* Each transient opens a plot of its own, so the search keeps its vectors in
-* the const plot and carries each reading over in a variable.
+* Bracket check at delta = -span and +span, then bisection of delta at which
+* tc changes, read 5 ns after ckc rises, to a final cell of 0.5 uV. Each run
+* also reads the lead of rhi over rlo at half the supply, and the offset is
+* the mean of that lead on the two sides of the final cell. Each transient
+* opens a plot of its own, so the search keeps its vectors in the const plot.
 setplot const
-let span = 20e-12
+let span = 2e-3
 let bracket = 0
 foreach side -1 1
   setplot const
   let trial = $side * span
-  alterparam skew = $&trial
+  alterparam delta = $&trial
   reset
-  tran 0.5p 5n 0 2p
+  save tc rlo rhi vdd
+  tran 2p 13n 0 2p
   let early = v(tc)[length(time) - 1] gt v(vdd)[length(time) - 1]/2
   set early = $&early
   setplot const
-  if $early eq ($side lt 0)
+  if $early eq ($side gt 0)
     let bracket = bracket + 1
   end
 end
@@ -63,26 +104,42 @@ end
 if bracket eq 2
   let low = -span
   let high = span
+  let lead_low = 0
+  let lead_high = 0
   let step = 0
-  while step lt 11
+  while step lt 13
     let trial = (low + high)/2
-    alterparam skew = $&trial
+    alterparam delta = $&trial
     reset
-    tran 0.5p 5n 0 2p
+    save tc rlo rhi vdd
+    tran 2p 13n 0 2p
+    let half = v(vdd)[0]/2
+    meas tran tlo when v(rlo)=half rise=1
+    meas tran thi when v(rhi)=half rise=1
+    let lead = tlo - thi
     let early = v(tc)[length(time) - 1] gt v(vdd)[length(time) - 1]/2
     set early = $&early
+    set lead = $&lead
     setplot const
     if $early
-      let low = trial
-    else
       let high = trial
+      let lead_high = $lead
+    else
+      let low = trial
+      let lead_low = $lead
     end
     let step = step + 1
   end
-  let offset = 1e12*(low + high)/2
-  echo "offset_ps = $&offset"
+  if lead_low * lead_high eq 0
+    echo "tcomp: the bisection never closed the cell from both sides"
+  else
+    let offset = 1e12*(lead_low + lead_high)/2
+    let delta_mv = 1e3*(low + high)/2
+    echo "input difference at the change = $&delta_mv mV"
+    echo "offset_ps = $&offset"
+  end
 else
-  echo "tcomp: the ready order does not decide tc at 20 ps either way"
+  echo "tcomp: the input does not decide tc at 2 mV either way"
 end
 .endc
 .end
