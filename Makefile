@@ -16,7 +16,7 @@ CROSS_BENCHES := sample clock resolve convert
 # Two ngspice processes at most, because the cores are shared
 SWEEP_JOBS   := 2
 
-.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise plots decision-cm
+.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise plots decision-cm tc-monotonic
 
 all: signoff
 
@@ -112,6 +112,32 @@ decision-cm: | $(SWEEP_LOGS)
 	    (cd $(DCM) && ngspice -b $(CURDIR)/benches/decision_cm.sp $$corner.inc) > $(DCM)/$$corner.log 2>&1 || status=1; \
 	    grep '^pair' $(DCM)/$$corner.log || status=1; \
 	done; exit $$status; } | tee $(DCM)/decision_cm.log
+
+# tc against the input in 0.2 mV steps around interpolated thresholds 0 and
+# 14 on the schematic slice, at the sign-off corners, two corners at a time.
+# The target fails when tc changes more than once along either staircase.
+TCM := $(SWEEP_LOGS)/tc_monotonic
+
+tc-monotonic: | $(SWEEP_LOGS)
+	mkdir -p $(TCM)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	    'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' \
+	    "setcs sourcepath = ( \$$sourcepath '$(CURDIR)' )" > $(TCM)/.spiceinit
+	for corner in tt slow fast; do \
+	    case $$corner in tt) set -- $(DCM_tt);; slow) set -- $(DCM_slow);; fast) set -- $(DCM_fast);; esac; \
+	    printf '%s\n' ".lib $(MODELS)/cornerMOSlv.lib mos_$$1" ".lib $(MODELS)/cornerRES.lib res_$$2" \
+	        ".lib $(MODELS)/cornerCAP.lib cap_$$2" ".lib $(MODELS)/cornerDIO.lib dio_$$1" \
+	        ".temp $$3" ".param vdd=$$4 vrefp=1.05 vrefn=0.55" ".option reltol=1e-3 trtol=0.5 method=gear" > $(TCM)/$$corner.inc; \
+	done
+	set -o pipefail; { status=0; \
+	    (cd $(TCM) && ngspice -b $(CURDIR)/benches/tc_monotonic.sp tt.inc > tt.log 2>&1) & \
+	    (cd $(TCM) && ngspice -b $(CURDIR)/benches/tc_monotonic.sp slow.inc > slow.log 2>&1) & \
+	    wait; \
+	    (cd $(TCM) && ngspice -b $(CURDIR)/benches/tc_monotonic.sp fast.inc > fast.log 2>&1); \
+	    for corner in tt slow fast; do \
+	        echo "== $$corner"; grep -E '^(position|nonmonotonic)' $(TCM)/$$corner.log || status=1; \
+	        grep -q '^nonmonotonic = 0$$' $(TCM)/$$corner.log || status=1; \
+	    done; exit $$status; } | tee $(TCM)/tc_monotonic.log
 
 $(SWEEP_LOGS):
 	mkdir -p $@
