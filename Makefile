@@ -16,7 +16,7 @@ CROSS_BENCHES := sample clock resolve convert
 # Two ngspice processes at most, because the cores are shared
 SWEEP_JOBS   := 2
 
-.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise plots decision-cm tc-monotonic
+.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise plots decision-cm tc-monotonic power-split
 
 all: signoff
 
@@ -112,6 +112,11 @@ decision-cm: | $(SWEEP_LOGS)
 	    (cd $(DCM) && ngspice -b $(CURDIR)/benches/decision_cm.sp $$corner.inc) > $(DCM)/$$corner.log 2>&1 || status=1; \
 	    grep '^pair' $(DCM)/$$corner.log || status=1; \
 	done; exit $$status; } | tee $(DCM)/decision_cm.log
+
+# Power by block and by supply at tt in both modes, on the extracted cells
+power-split: build | $(SWEEP_LOGS)
+	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1 \
+	    2>&1 | tee $(SWEEP_LOGS)/power_split.log
 
 # tc against the input in 0.2 mV steps around interpolated thresholds 0 and
 # 14 on the schematic slice, at the sign-off corners, two corners at a time.

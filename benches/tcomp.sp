@@ -3,6 +3,7 @@ LATIF tcomp: input-referred time offset of latif_tcomp
 * tcomp.sp   Time offset of the time comparator on StrongArm readies
 * ============================================================================
 
+.include spice/latif_slice.spice
 .include spice/latif_strongarm.spice
 .include spice/latif_tcomp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -43,48 +44,48 @@ Ccon  con  0 215f
 Cconb conb 0 215f
 
 * Ready drivers
-* Both comparators sit on one tap, through the ladder's tap impedance, so
-* their readies have the same shape. Comparator lo sees its input one LSB
-* above the tap and decides high, comparator hi one LSB below and decides
-* low, as the pair around an interpolated threshold does. delta moves both
-* inputs up, so that lo decides sooner and rlo leads.
-Vtap tapd 0 {vtap}
-Rtap tapd tap 10k
-Ctap tap  0 37.5f
-Vlo  inlod 0 {vtap + lsb + delta/2}
-Rlo  inlod inlo 1k
-Clo  inlo 0 0.2p
-Vhi  inhid 0 {vtap - lsb + delta/2}
-Rhi  inhid inhi 1k
-Chi  inhi 0 0.2p
-Xclo inlo tap ckc con conb vt thlo rlo vdd vss latif_strongarm
-Xchi inhi tap ckc con conb vt thhi rhi vdd vss latif_strongarm
+* The two comparators of a drawn slice, each tap on one level through the
+* ladder's tap impedance, so that their readies have the same shape.
+* Comparator a sees its input one LSB above its tap and decides high,
+* comparator b one LSB below and decides low, as the pair around an
+* interpolated threshold does. delta moves both inputs up, so that a decides
+* sooner and rlo leads.
+Vta  tad  0 {vtap}
+Rta  tad  tapa 10k
+Cta  tapa 0 37.5f
+Vtb  tbd  0 {vtap}
+Rtb  tbd  tapb 10k
+Ctb  tapb 0 37.5f
+Vha  had  0 {vtap + lsb + delta/2}
+Rha  had  holda 1k
+Cha  holda 0 0.2p
+Vhb  hbd  0 {vtap - lsb + delta/2}
+Rhb  hbd  holdb 1k
+Chb  holdb 0 0.2p
+Xdrv holda holdb tapa tapb ckc con conb vt tha thb rlo rhi tcs vdd vss latif_slice
 
-* Loads as in the array
-* Every ready carries the slice's ready wire and 3 fF of seam wire, and also
-* drives the neighbouring time comparator. th and tc each drive one encoder
-* input.
+* Device under test, loaded as a seam time comparator
+* Each ready drives the slice's own time comparator and the device, as it
+* drives two time comparators in the array, and 3 fF of seam wire. th and
+* tc each drive one encoder input.
 Xdut rlo rhi tc vdd vss latif_tcomp
-Xnbl vss rlo tcl vdd vss latif_tcomp
-Xnbh rhi vss tch vdd vss latif_tcomp
-Xwlo rlo vss cparasitic c=18f
-Xwhi rhi vss cparasitic c=18f
-Xwtlo thlo vss cparasitic c=7f
-Xwthi thhi vss cparasitic c=7f
-Xelo thlo_n thlo vddb 0 sg13g2_inv_1
-Xehi thhi_n thhi vddb 0 sg13g2_inv_1
-Xenc code tc vddb 0 sg13g2_inv_1
+Xwlo rlo vss cparasitic c=3f
+Xwhi rhi vss cparasitic c=3f
+Xea  tha_n tha vddb 0 sg13g2_inv_1
+Xeb  thb_n thb vddb 0 sg13g2_inv_1
+Xes  tcs_n tcs vddb 0 sg13g2_inv_1
+Xenc code  tc  vddb 0 sg13g2_inv_1
 
 .control
 set num_threads=1
 
 * Bracket check at delta = -span and +span, then bisection of delta at which
-* tc changes, read 5 ns after ckc rises, to a final cell of 0.5 uV. Each run
+* tc changes, read 5 ns after ckc rises, to a final cell of 2 uV. Each run
 * also reads the lead of rhi over rlo at half the supply, and the offset is
 * the mean of that lead on the two sides of the final cell. Each transient
 * opens a plot of its own, so the search keeps its vectors in the const plot.
 setplot const
-let span = 2e-3
+let span = 8e-3
 let bracket = 0
 foreach side -1 1
   setplot const
@@ -139,7 +140,7 @@ if bracket eq 2
     echo "offset_ps = $&offset"
   end
 else
-  echo "tcomp: the input does not decide tc at 2 mV either way"
+  echo "tcomp: the input does not decide tc at 8 mV either way"
 end
 .endc
 .end

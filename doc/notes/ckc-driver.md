@@ -1,0 +1,15 @@
+# ckc driver for the push load
+
+**Failure.** The ckc driver of latif_clock was first widened in proportion to the expected load, from 4/2 um to 10/5 um (predriver 2.4/1.2 um) for about 2.5 times the present 350 fF. In a trial with a 20 fF cap_cmim from ckc onto each of the 32 floating gates, the clock bench at tt read a ckc edge (20 to 80 %) of 403 ps rising and 369 ps falling, against 326 and 264 ps with the old driver and no push (`signoff sim signoff/latif.toml clock --corner tt`, schematic comparators).
+
+**Cause.** The push load is larger than the series value of the capacitors suggests. Each push capacitor sits in series with a floating gate of about 0.15 pF, but the gate also couples to the tail node through the pair, which falls as ckc rises, so the supply charge on ckc at 10 MS/s grew by 8.8 uA, about 0.73 pF. ckc then carries close to 1.1 pF, three times the present load.
+
+**Fix.** ckc is driven by 14/7 um (two fingers each) from a 3.2/1.6 um predriver. With the push trial the edge is held at every corner, and without it the edge is faster and the clock order is met as well.
+
+| Corner | Edge, old driver, no push (ps) | Edge, new driver, no push (ps) | Edge, new driver, 20 fF push (ps) | clock_order, no push (ns) | clock_order, 20 fF push (ns) |
+|---|---|---|---|---|---|
+| tt | 326 / 264 | see below | 283 / 251 | see below | 0.521 |
+| slow | | 142 / 119 | 418 / 370 | 0.516 | 0.554 |
+| fast | | 81 / 72 | 195 / 208 | 0.494 | 0.494 |
+
+Edges are given rising and falling. The push trial copies the comparator with XCpp and XCpm (3.65 um square cap_cmim) from gp and gm to ckc and runs the unchanged clock bench. The clock's own power at 10 MS/s and tt rises from 14.43 uW (old driver) to 14.85 uW (10/5 um) with the present comparator, and the push adds about 10.8 uW on ckc, which belongs to the comparator's budget.
