@@ -13,7 +13,7 @@ The pins of latif_core and the encoder are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | vin | analog in | input, 0.55 to 1.05 V |
-| vrefp, vrefn | analog in | ladder references, 1.05 and 0.55 V; vrefn also biases the comparator tails |
+| vrefp, vrefn | analog in | ladder references, 1.05 and 0.55 V, driven through 20 Ohm in every bench; vrefn also biases the comparator tails through an RC filter |
 | clk | in | conversion clock, 50% duty, 1 MHz or 10 MHz |
 | fast | in | high for 10 MS/s |
 | ckreg | out | register clock for the encoder, a buffered copy of clk |
@@ -237,5 +237,5 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 | latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs; drawn in 43.5 um2 with mirrored halves (doc/figures/latif_tcomp.png) |
 | latif_slice | two comparators and their time comparator; drawn in 3716 um2 (`signoff run signoff/latif_slice.toml`) with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
 | latif_clock | starved-inverter delay taps and the phase logic |
-| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, 2 pF vrefn decoupling |
+| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, tail bias vt from vrefn through about 0.5 kOhm of rhigh onto 30 pF of cap_cmim |
 | latif_encoder | SystemVerilog, synthesised to 88 sg13g2_stdcell cells |

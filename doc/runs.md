@@ -203,7 +203,33 @@ At the slow and fast corners of the specification (slow at -40 C, fast at 85 C) 
 
 The deck benches/decision_cm.sp times four schematic comparators around an interpolated threshold, on the schematic cell and on copies with the couplings of the extracted comparator, at the three sign-off corners. It runs from `make decision-cm`, about 25 s a corner. Its trials of the tail, the pair, the footer and push capacitors from each gate to ckc, the table of predicted thresholds and the cost of the best change are in the design note on decision time against common mode. No trial was adopted, because the best one costs 13.4 uW at 10 MS/s against 3.2 uW of power margin.
 
-## 9. Runs not made
+## 9. Start-up of the tail bias filter
+
+The deck benches/startup.sp ramps VDD, VREFP and VREFN from zero in 100 ns on latif_core and converts ten code centres (codes 1, 4 ... 28) from the first sampling edge, 50 ns after the ramp, in fast mode. It reads vt against vrefn 1 ns before each compare and counts the main decisions that differ from the held code. It runs from `signoff sim sweeps/latif_sweeps.toml startup --corner tt --at fast=1` on the schematic cells, and the row startup_decisions holds the count at 0.
+
+FIGURES_STARTUP
+
+## 10. tc against the input
+
+The deck benches/tc_monotonic.sp feeds the schematic latif_slice, as the slice bench does, with an input staircase in 0.2 mV steps from 4 mV below to 4 mV above the tap midpoint, one step a conversion at 10 MS/s after one conversion on the first step. Slice positions 0 and 7 hold interpolated thresholds 0 and 14. tc is read at the CLK rise that ends each conversion, and the run fails when tc changes other than once along a staircase. It runs from `make tc-monotonic` (ngspice directly, three corners, about a minute a staircase) on commit COMMIT_TCM.
+
+The table gives the change of tc as the middle of the two steps between which it changes, in mV from the tap midpoint.
+
+| Corner | Threshold 0 (position 0) | Threshold 14 (position 7) |
+|---|---|---|
+| tt | +2.5, one change | +1.1, one change |
+| slow | no change, tc low over the whole staircase | +0.3, one change |
+| fast | +1.7, one change | +1.9, one change |
+
+tc changed once, and only once, on five of the six staircases. At the slow corner interpolated threshold 0 lies more than 4 mV above its tap midpoint (the slice bench gave +4.5 mV there, design note on the slice layout), so the staircase does not reach it and the run fails there. A wider staircase at that corner was not run.
+
+## 11. Power by block
+
+The deck benches/power_split.sp is the power bench with a supply for every block of latif_core, on the extracted latif_slice and latif_tcomp as in the power rows. It runs from `make power-split`, which runs `signoff sim -j 2 --out build/sweeps/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1`.
+
+FIGURES_SPLIT
+
+## 12. Runs not made
 
 The following were not run, and no figure in this record stands for them.
 

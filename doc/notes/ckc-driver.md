@@ -6,10 +6,10 @@
 
 **Fix.** ckc is driven by 14/7 um (two fingers each) from a 3.2/1.6 um predriver. With the push trial the edge is held at every corner, and without it the edge is faster and the clock order is met as well.
 
-| Corner | Edge, old driver, no push (ps) | Edge, new driver, no push (ps) | Edge, new driver, 20 fF push (ps) | clock_order, no push (ns) | clock_order, 20 fF push (ns) |
+| Corner | Old driver, no push | New driver, no push | New driver, 20 fF push | clock_order, no push | clock_order, 20 fF push |
 |---|---|---|---|---|---|
-| tt | 326 / 264 | see below | 283 / 251 | see below | 0.521 |
-| slow | | 142 / 119 | 418 / 370 | 0.516 | 0.554 |
-| fast | | 81 / 72 | 195 / 208 | 0.494 | 0.494 |
+| tt | 326 / 264 ps | 105 / 85 ps | 283 / 251 ps | 0.504 ns | 0.521 ns |
+| slow | | 142 / 119 ps | 418 / 370 ps | 0.516 ns | 0.554 ns |
+| fast | | 81 / 72 ps | 195 / 208 ps | 0.494 ns | 0.494 ns |
 
-Edges are given rising and falling. The push trial copies the comparator with XCpp and XCpm (3.65 um square cap_cmim) from gp and gm to ckc and runs the unchanged clock bench. The clock's own power at 10 MS/s and tt rises from 14.43 uW (old driver) to 14.85 uW (10/5 um) with the present comparator, and the push adds about 10.8 uW on ckc, which belongs to the comparator's budget.
+Edges are given rising and falling. The push trial copies the comparator with XCpp and XCpm (3.65 um square cap_cmim) from gp and gm to ckc and runs the unchanged clock bench. Without the push the least gap is con to ckc, which the faster ckc shortens from 0.596 to 0.504 ns at tt, and with it the least gap is ph1 to ph1e, which ckc does not touch. The old driver was not run at slow and fast. The power of the clock and the S/H switch drivers at 10 MS/s and tt rises from 14.43 uW (old driver) to 15.14 uW with the present comparator. With the push it is 25.7 uW, so the push costs about 10.5 uW on ckc, which belongs to the comparator's budget.
