@@ -27,10 +27,10 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | convert_jump and convert_jump_1msps, wrong codes after full-scale jumps | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met (own rows) |
 | sample_gate, gates of comparators 0 and 15 after full-scale steps, worst of both modes | 0.5 mV | 0.164 | 0.786 | 0.087 | open at slow, 10 MS/s (own row) |
 | sample_pedestal, pedestal at the gate, worst of both modes (3) | 0.5 mV | 0.398 | 0.486 | 0.474 | met (own row) |
-| clock_order, least gap between ordered clock edges | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
+| clock_order, least gap between ordered clock edges (10) | 0.3 ns | 0.504 | 0.516 | 0.494 | met (own row) |
 | resolve, extracted slice (1) | 40 ns | | 8.79 | | met |
-| power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
-| tcomp_offset, extracted time comparator (latif_tcomp configuration) (4) | 1 ps | 0.40 | 0.13 | 0.48 | met |
+| power_1msps, power_10msps (10) | 15 and 120 uW | 11.59 and 112.88 | | | met |
+| tcomp_offset, extracted time comparator on the readies of an extracted slice (latif_tcomp configuration) (4) | 1 ps | 0.70 | -0.105 | 0.786 | met |
 | slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
 | encoder_bench, failures of the encoder bench around the model (5) | 0 | 0 | | | met (no corners) |
 | encoder_reset, unknown outputs of the RTL and the gate netlist after reset (5) | 0 | 0 | | | met (no corners) |
@@ -45,7 +45,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 
 (3) From the sample bench on commit 3b2ca02 and again in the CI run of commit d707389, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
 
-(4) From `signoff run signoff/latif_tcomp.toml` in the CI run of commit d707389, SIGNOFF PASS, with its planted layout fault caught.
+(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 93448ff, SIGNOFF PASS, with its planted layout fault caught (4.55, 6.995 and 3.136 ps at tt, slow and fast).
 
 (5) From `signoff sim -j 1 signoff/latif.toml encoder_bench encoder_reset --corner tt`, on the model. Both benches run in Icarus and have no corners. The encoder bench made 17502 checks over the model's typical parameters and two mismatch draws, and the reset test 1664 checks over the RTL and the gate netlist.
 
@@ -56,6 +56,8 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 (8) From `signoff sim signoff/latif.toml mismatch --corner C --samples 2` on commit 7ef2b0b. Both seeds located all 31 thresholds at every corner. The rows take the worst of 8 seeds in CI.
 
 (9) From `signoff sim signoff/latif.toml characterise --corner C --at fast=1` on commit 7ef2b0b.
+
+(10) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf (tail bias filter, wider ckc driver), extracted slice for power. At 10 MS/s VDD, VREFP and VREFN give 90.81, 14.35 and 7.73 uW, and at 1 MS/s 9.21, 1.31 and 1.06 uW.
 
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each with the row that must catch it. They are listed below.

@@ -60,12 +60,12 @@ The detailed router left no violation. The routed encoder holds 185 cells (5 reg
 
 ### 3.2 Modes
 
-FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the final CI run of commit d707389.
+FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the power bench on the circuits of commit 6c19ecf (section 4, note (7)).
 
 | FAST | Rate | Ladder | Ladder current | Supply and reference power |
 |---|---|---|---|---|
-| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.7 uW |
-| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 116.8 uW |
+| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.59 uW |
+| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 112.88 uW |
 
 The parallel ladder lowers the tap impedance tenfold, so that the taps recover from the comparators' kicks within the shorter period. The first code sampled after FAST changes is not guaranteed, although in the FAST toggle run (doc/runs.md, sections 3 and 5.2) every code was right, the first after each change included.
 
@@ -83,16 +83,16 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Worst interpolated threshold from tap midpoint, on the array's inputs (2) | 10 MS/s | 4.63 | 4.97 | 4.75 | mV |
 | Taps from nominal when con falls (2) | 10 MS/s | -0.74 to +1.35 | +0.24 to +1.22 | -1.78 to +1.46 | mV |
 | Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 8.79 | | ns |
-| Supply and reference power | 1 MS/s | 11.7 | | | uW |
-| Supply and reference power | 10 MS/s | 116.8 | | | uW |
+| Supply and reference power (7) | 1 MS/s | 11.59 | | | uW |
+| Supply and reference power (7) | 10 MS/s | 112.88 | | | uW |
 | Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.49 | | | mV |
 | Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.78 | | | mV |
 | S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (6) | worst of both modes | 0.398 | 0.486 | 0.474 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.786 | 0.087 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
 | Comparator 0 decision on its threshold, from ckc rise (3) | 10 MS/s | 2.39 | 4.68 | 1.95 | ns |
-| Least gap between ordered clock edges | both rates | 0.52 | 0.55 | 0.49 | ns |
-| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.40 | 0.13 | 0.48 | ps |
+| Least gap between ordered clock edges (7) | both rates | 0.504 | 0.516 | 0.494 | ns |
+| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.70 | -0.105 | 0.786 | ps |
 | Interpolated threshold of the slice alone, worst of positions 0 and 7 (5) | extracted | 2.91 | 4.41 | -2.72 | mV |
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389). The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench at tt, on the extracted slice. The 8 seeds that the same run drew at slow and fast gave a worst main sigma of 4.82 mV at slow and 3.91 mV at fast (main threshold 15, the top comparator) and a worst interpolated sigma of 2.78 and 3.13 mV.
@@ -101,11 +101,13 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 (3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
-(4) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
+(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 93448ff, on the extracted layout, driven by the readies of the two comparators of an extracted slice, each 1 LSB from its tap on one level, with the array's ready loads and one encoder input on tc. The skew is read where each ready crosses half the supply.
 
 (5) From `signoff run signoff/latif_slice.toml` on commit 491ab95, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
 
 (6) Sample bench as in note (3), on commit 3b2ca02, after the NMOS hold-side dummy was refitted to 7.59 um. The worst points are at slow, 1 MS/s, 0.55 V (-0.486 mV) and at fast, 10 MS/s, 0.80 V (+0.474 mV).
+
+(7) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf, with the tail bias filter and the wider ckc driver. The split by block is in section 4.7.
 
 ### 4.1 Kickback
 
