@@ -207,11 +207,18 @@ The deck benches/decision_cm.sp times four schematic comparators around an inter
 
 The deck benches/startup.sp ramps VDD, VREFP and VREFN from zero in 100 ns on latif_core and converts ten code centres (codes 1, 4 ... 28) from the first sampling edge, 50 ns after the ramp, in fast mode. It reads vt against vrefn 1 ns before each compare and counts the main decisions that differ from the held code. It runs from `signoff sim sweeps/latif_sweeps.toml startup --corner tt --at fast=1` on the schematic cells, and the row startup_decisions holds the count at 0.
 
-FIGURES_STARTUP
+The table gives vt from vrefn 1 ns before ckc rises, in mV, and the wrong decisions, from the circuits of commit 6c19ecf. At ss_bcs ckc rises later than the deck's window for the dip, so the dip is given at tt alone.
+
+| Corner | Conversion 0 | Conversion 1 | Conversion 2 | Conversion 9 | Least in the first 1.2 ns of conversion 9 | Wrong decisions in 10 conversions |
+|---|---|---|---|---|---|---|
+| tt | -5.93 | +0.79 | +0.83 | +0.85 | -6.90 | 0 |
+| ss_bcs | -2.68 | +0.40 | +0.41 | +0.42 | | 0 |
+
+vt reaches its steady offset by the second conversion, 150 ns after the references, and the first conversion already decides every comparator right.
 
 ## 10. tc against the input
 
-The deck benches/tc_monotonic.sp feeds the schematic latif_slice, as the slice bench does, with an input staircase in 0.2 mV steps from 4 mV below to 4 mV above the tap midpoint, one step a conversion at 10 MS/s after one conversion on the first step. Slice positions 0 and 7 hold interpolated thresholds 0 and 14. tc is read at the CLK rise that ends each conversion, and the run fails when tc changes other than once along a staircase. It runs from `make tc-monotonic` (ngspice directly, three corners, about a minute a staircase) on commit COMMIT_TCM.
+The deck benches/tc_monotonic.sp feeds the schematic latif_slice, as the slice bench does, with an input staircase in 0.2 mV steps from 4 mV below to 4 mV above the tap midpoint, one step a conversion at 10 MS/s after one conversion on the first step. Slice positions 0 and 7 hold interpolated thresholds 0 and 14. tc is read at the CLK rise that ends each conversion, and the run fails when tc changes other than once along a staircase. It runs from `make tc-monotonic` (ngspice directly, three corners, about a minute a staircase) on the circuits of commit 93448ff.
 
 The table gives the change of tc as the middle of the two steps between which it changes, in mV from the tap midpoint.
 

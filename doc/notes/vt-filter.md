@@ -18,7 +18,7 @@ The dip and the value at the next compare are referred to vrefn. The value at th
 
 ## 2. Start-up
 
-The start-up deck (benches/startup.sp, `signoff sim sweeps/latif_sweeps.toml startup --corner tt --at fast=1`) ramps VDD, VREFP and VREFN from zero in 100 ns and converts from the first sampling edge, 50 ns after the ramp. vt trails vrefn by the time constant, so the first conversion sees vt a few mV low, and from the second conversion on vt sits at its steady offset. No main decision was wrong in the ten conversions.
+The start-up deck (benches/startup.sp, `signoff sim sweeps/latif_sweeps.toml startup --corner C --at fast=1`, recorded runs, section 9) ramps VDD, VREFP and VREFN from zero in 100 ns and converts from the first sampling edge, 50 ns after the ramp. vt trails vrefn by the time constant, so 1 ns before the first compare it is 5.9 mV low at tt and 2.7 mV low at ss_bcs. From the second conversion on it sits at its steady offset (+0.8 mV at tt, +0.4 mV at ss_bcs), and the least value in the first 1.2 ns of a compare is 6.9 mV below vrefn at tt. No main decision was wrong in the ten conversions at either corner.
 
 ## 3. Benches
 
