@@ -24,8 +24,8 @@ Vrn  vrn  0 {vrefn}
 Rrn  vrn  vrefn 20
 
 * Tail bias through the array's vt filter
-XRvt vt vrefn 0 rhigh w=2u l=0.74u b=0
-XCvt vt 0 cap_cmim w=141.4u l=141.4u
+XRvt vt vrefn 0 rhigh w=4u l=0.74u b=0
+XCvt vt 0 cap_cmim w=200u l=200u
 
 * Clock through a kit buffer
 * Three periods at 10 MHz, then two at 1 MHz from t1. CLK starts high.

@@ -22,8 +22,8 @@ Rrn  vrn  vrefn 20
 * Tail bias, a share of the array's vt filter
 * Four of the array's sixteen tails, so the resistor is four times and the
 * capacitor a quarter of latif_array's, which keeps the dip and the recovery.
-XRvt vt vrefn 0 rhigh w=1u l=1.48u b=0
-XCvt vt 0 cap_cmim w=70.7u l=70.7u
+XRvt vt vrefn 0 rhigh w=2u l=1.48u b=0
+XCvt vt 0 cap_cmim w=100u l=100u
 
 * Clocks from kit cells
 * The edges of latif_clock at the typical corner, one conversion: con and

@@ -45,10 +45,10 @@ Rrn  vrn  vrefn 20
 * Tail bias of each pair of comparators, a share of the array's vt filter
 * Two of the array's sixteen tails, so the resistor is eight times and the
 * capacitor an eighth of latif_array's.
-XRvc vtc vrefn 0 rhigh w=0.5u l=1.48u b=0
-XCvc vtc 0 cap_cmim w=50u l=50u
-XRvl vtl vrefn 0 rhigh w=0.5u l=1.48u b=0
-XCvl vtl 0 cap_cmim w=50u l=50u
+XRvc vtc vrefn 0 rhigh w=1u l=1.48u b=0
+XCvc vtc 0 cap_cmim w=70.7u l=70.7u
+XRvl vtl vrefn 0 rhigh w=1u l=1.48u b=0
+XCvl vtl 0 cap_cmim w=70.7u l=70.7u
 
 * Integration time
 * The inputs sit 1 mV apart so that the latch resolves.

@@ -24,8 +24,8 @@ Rrn  vrn  vrefn 20
 * Tail bias, a share of the array's vt filter
 * Two of the array's sixteen tails, so the resistor is eight times and the
 * capacitor an eighth of latif_array's.
-XRvt vt vrefn 0 rhigh w=0.5u l=1.48u b=0
-XCvt vt 0 cap_cmim w=50u l=50u
+XRvt vt vrefn 0 rhigh w=1u l=1.48u b=0
+XCvt vt 0 cap_cmim w=70.7u l=70.7u
 
 * Clocks from kit cells
 * The edges of latif_clock at the typical corner, every period: con and conb

@@ -14,11 +14,12 @@ Xladder vrefp vrefn fast tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 * Tail bias
 * vt is vrefn through an RC of its own, so the tail gates' charge at every
 * compare and reset edge lands on Cvt, not on the bottom reference and tap 0.
-* The gates draw no DC current and the resistor drops nothing. 30 pF holds
-* the dip at the start of a compare near 7 mV at tt, and 15 ns lets vt
-* recover well within the half period at 10 MS/s.
-XRvt vt vrefn vss rhigh w=2u l=0.74u b=0
-XCvt vt vss cap_cmim w=141.4u l=141.4u
+* The gates draw no DC current and the resistor drops nothing. 60 pF holds
+* the dip at the start of a compare near 3.5 mV at tt, because a deeper dip
+* moves the top interpolated thresholds down, and 15 ns lets vt recover well
+* within the half period at 10 MS/s.
+XRvt vt vrefn vss rhigh w=4u l=0.74u b=0
+XCvt vt vss cap_cmim w=200u l=200u
 
 * Slices
 Xs0 in0 in1 tap0 tap1 ckc con conb vt th0 th1 rdy0 rdy1 tc0 vdd vss latif_slice
