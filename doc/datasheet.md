@@ -239,5 +239,5 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 | latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs; drawn in 43.5 um2 with mirrored halves (doc/figures/latif_tcomp.png) |
 | latif_slice | two comparators and their time comparator; drawn in 3716 um2 (`signoff run signoff/latif_slice.toml`) with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
 | latif_clock | starved-inverter delay taps and the phase logic |
-| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, tail bias vt from vrefn through about 0.5 kOhm of rhigh onto 30 pF of cap_cmim |
+| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, tail bias vt from vrefn through about 0.25 kOhm of rhigh onto 60 pF of cap_cmim (200 um square) |
 | latif_encoder | SystemVerilog, synthesised to 88 sg13g2_stdcell cells |

@@ -1,6 +1,6 @@
 # Tail bias filter
 
-The tail gates of the 16 comparators sit on vt, which latif_array feeds from vrefn through an rhigh of about 0.5 kOhm (2/0.74 um) onto a cap_cmim of its own of 30 pF (141.4 um square). The gates draw no DC current, so the resistor drops nothing and vt sits at VREFN. The 2 pF that decoupled vrefn is removed, since the tail charge no longer lands there.
+The tail gates of the 16 comparators sit on vt, which latif_array feeds from vrefn through an rhigh of about 0.25 kOhm (4/0.74 um) onto a cap_cmim of its own of 60 pF (200 um square). The gates draw no DC current, so the resistor drops nothing and vt sits at VREFN. The 2 pF that decoupled vrefn is removed, since the tail charge no longer lands there.
 
 ## 1. Charge and sizing
 
@@ -14,7 +14,7 @@ When ckc rises, the footers pull the tail sources to vss and the 16 tail channel
 
 The dip and the value at the next compare are referred to vrefn. The value at the next compare is the steady offset of the periodic waveform, the same in every conversion, because the charge drawn and returned does not depend on the input. VREFN power is the magnitude of its current over seven periods times 0.55 V, against 7.56 uW for the DC current of the two ladders. The filter smooths the kick current below the ladder current, so VREFN no longer reverses and the excess of about 4.2 uW at 10 MS/s (11.77 against 7.56 uW in the power bench on the main circuit) goes away.
 
-30 pF was chosen. It gives a dip of about 7 mV during integration, where a dip of a few mV would take 60 to 70 pF (0.04 to 0.05 mm2). The dip is common to all 16 tails and repeats in every conversion, so it slows every comparator alike. The time constant of 15 ns (about 20 ns with wcs passives) recovers the reset kick to under 1 mV before the next compare at 10 MS/s, and at 1 MS/s the period is 65 times the time constant.
+A dip of a few mV takes 60 pF (0.040 mm2), about 3.5 mV by the table. 30 pF was tried first and gave about 7 mV, which moved the top interpolated threshold of the slice by 2.6 mV (design note on the vt dip and interpolation), so the filter holds 60 pF. The dip is common to all 16 tails and repeats in every conversion. The time constant of 15 ns (about 20 ns with wcs passives) recovers the reset kick to under 1 mV before the next compare at 10 MS/s, and at 1 MS/s the period is 65 times the time constant.
 
 ## 2. Start-up
 
