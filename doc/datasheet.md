@@ -227,6 +227,29 @@ The eight slices and seven seam time comparators take 0.030 mm2 before the ladde
 
 ![Figure 4. latif_slice layout](figures/latif_slice.png)
 
+### 4.7 Power by block
+
+The power split is from `make power-split` (benches/power_split.sp, the power bench with a VDD for every block) on the circuits of commit 6c19ecf at tt, with the extracted slice and time comparator, recorded in doc/runs.md (section 11). Its totals equal the power bench's. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them.
+
+| Block | 1 MS/s | 10 MS/s | Unit |
+|---|---|---|---|
+| Sample-and-hold | 0.066 | 0.653 | uW |
+| Ladders | 2.375 | 22.078 | uW |
+| Comparators, ready NANDs and time comparators | 5.926 | 58.219 | uW |
+| Clock buffers and switch drivers | 2.155 | 21.443 | uW |
+| Encoder | 1.067 | 10.490 | uW |
+| Total | 11.589 | 112.883 | uW |
+
+The same runs give the power by supply below, each direction of a reference by its magnitude.
+
+| Supply | 1 MS/s | 10 MS/s | Unit |
+|---|---|---|---|
+| VDD | 9.214 | 90.805 | uW |
+| VREFP, sourcing | 1.314 | 14.351 | uW |
+| VREFP, sinking | 0 | 0 | uW |
+| VREFN, sourcing | 0.186 | 0.095 | uW |
+| VREFN, sinking | 0.876 | 7.632 | uW |
+
 ## 5. Blocks
 
 The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_cmim.

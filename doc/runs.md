@@ -234,7 +234,28 @@ tc changed once, and only once, on five of the six staircases. At the slow corne
 
 The deck benches/power_split.sp is the power bench with a supply for every block of latif_core, on the extracted latif_slice and latif_tcomp as in the power rows. It runs from `make power-split`, which runs `signoff sim -j 2 --out build/sweeps/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1`.
 
-FIGURES_SPLIT
+The figures are from the circuits of commit 6c19ecf (vt filter at 30 pF, ckc driver 14/7 um), at tt, over periods 2 to 12 as in the power bench, and their totals equal the power bench's to the last digit printed. VDD is split by block. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them, and the ladder's mode inverter sits in the array's VDD.
+
+| Block | 1 MS/s (uW) | 10 MS/s (uW) |
+|---|---|---|
+| Sample-and-hold (switch dummies on its own VDD) | 0.066 | 0.653 |
+| Ladders (VREFP and VREFN) | 2.375 | 22.078 |
+| Comparators, ready NANDs and time comparators (latif_array VDD) | 5.926 | 58.219 |
+| Clock buffers and switch drivers (latif_clock) | 2.155 | 21.443 |
+| Encoder (synthesised gates, ckreg registers) | 1.067 | 10.490 |
+| Total | 11.589 | 112.883 |
+
+The table below gives the same runs by supply, each direction of a reference by its magnitude.
+
+| Supply | 1 MS/s (uW) | 10 MS/s (uW) |
+|---|---|---|
+| VDD | 9.214 | 90.805 |
+| VREFP, sourcing | 1.314 | 14.351 |
+| VREFP, sinking | 0 | 0 |
+| VREFN, sourcing | 0.186 | 0.095 |
+| VREFN, sinking | 0.876 | 7.632 |
+
+VREFN sinks the ladder current, 7.56 uW at 10 MS/s and 0.69 uW at 1 MS/s. The tail charge, smoothed by vt's filter, stays below the ladder current at 10 MS/s and reverses VREFN for 0.095 uW only, where the main circuit read 11.77 uW for VREFN (power bench, tt, fast mode, on commit 12328c7). At 1 MS/s the ladder current is ten times lower, and the reversal costs 0.19 uW. The clock block reads 21.4 uW here against 15.1 uW in the clock bench, because here it drives the extracted slices' clock wiring.
 
 ## 12. Runs not made
 
