@@ -30,8 +30,8 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | clock_order, least gap between ordered clock edges (10) | 0.3 ns | 0.504 | 0.516 | 0.494 | met (own row) |
 | resolve, extracted slice (1) | 40 ns | | 8.79 | | met |
 | power_1msps, power_10msps (10) | 15 and 120 uW | 11.59 and 112.88 | | | met |
-| tcomp_offset, extracted time comparator on the readies of an extracted slice (latif_tcomp configuration) (4) | 1 ps | 0.70 | -0.105 | 0.786 | met |
-| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
+| tcomp_offset, extracted time comparator on the readies of an extracted slice (latif_tcomp configuration) (4) | 1 ps | 0.695 | -0.11 | 0.768 | met |
+| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.78 | 4.53 | -2.91 | open at slow |
 | encoder_bench, failures of the encoder bench around the model (5) | 0 | 0 | | | met (no corners) |
 | encoder_reset, unknown outputs of the RTL and the gate netlist after reset (5) | 0 | 0 | | | met (no corners) |
 | encoder_routed, router violations of the ORFS flow (6) | 0 | 0 | | | met |
@@ -41,11 +41,11 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 
 (1) From the CI run of commit d707389 (`.ci/run` on a clean clone, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
 
-(2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, signed figures of the worst of slice positions 0 and 7.
+(2) From `signoff sim signoff/latif_slice.toml slice --corner C` on commit 0deee86, with vt on its share of the 60 pF filter, signed figures of the worst of slice positions 0 and 7 (the fault run of the configuration was not made on this commit).
 
 (3) From the sample bench on commit 3b2ca02 and again in the CI run of commit d707389, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
 
-(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 93448ff, SIGNOFF PASS, with its planted layout fault caught (4.55, 6.995 and 3.136 ps at tt, slow and fast).
+(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 0deee86, SIGNOFF PASS, with its planted layout fault caught (4.555, 6.955 and 3.141 ps at tt, slow and fast).
 
 (5) From `signoff sim -j 1 signoff/latif.toml encoder_bench encoder_reset --corner tt`, on the model. Both benches run in Icarus and have no corners. The encoder bench made 17502 checks over the model's typical parameters and two mismatch draws, and the reset test 1664 checks over the RTL and the gate netlist.
 
@@ -57,7 +57,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 
 (9) From `signoff sim signoff/latif.toml characterise --corner C --at fast=1` on commit 7ef2b0b.
 
-(10) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf (tail bias filter, wider ckc driver), extracted slice for power. At 10 MS/s VDD, VREFP and VREFN give 90.81, 14.35 and 7.73 uW, and at 1 MS/s 9.21, 1.31 and 1.06 uW.
+(10) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C`, extracted slice for power. The 10 MS/s figure is from commit 0deee86 (60 pF tail bias filter, wider ckc driver), where VDD, VREFP and VREFN give 90.79, 14.35 and 7.74 uW. The 1 MS/s figure (VDD 9.21, VREFP 1.31, VREFN 1.06 uW) and the clock figures are from commit 6c19ecf, which differs only by a 30 pF filter; its 10 MS/s run gave 112.88 uW as well.
 
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each with the row that must catch it. They are listed below.

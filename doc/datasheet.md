@@ -92,7 +92,7 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
 | Comparator 0 decision on its threshold, from ckc rise (3) | 10 MS/s | 2.39 | 4.68 | 1.95 | ns |
 | Least gap between ordered clock edges (7) | both rates | 0.504 | 0.516 | 0.494 | ns |
-| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.70 | -0.105 | 0.786 | ps |
+| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.695 | -0.11 | 0.768 | ps |
 | Interpolated threshold of the slice alone, worst of positions 0 and 7 (5) | extracted | 2.91 | 4.41 | -2.72 | mV |
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389). The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench at tt, on the extracted slice. The 8 seeds that the same run drew at slow and fast gave a worst main sigma of 4.82 mV at slow and 3.91 mV at fast (main threshold 15, the top comparator) and a worst interpolated sigma of 2.78 and 3.13 mV.
@@ -101,13 +101,13 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 (3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
-(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 93448ff, on the extracted layout, driven by the readies of the two comparators of an extracted slice, each 1 LSB from its tap on one level, with the array's ready loads and one encoder input on tc. The skew is read where each ready crosses half the supply.
+(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 0deee86, on the extracted layout, driven by the readies of the two comparators of an extracted slice, each 1 LSB from its tap on one level, with the array's ready loads and one encoder input on tc. The skew is read where each ready crosses half the supply.
 
 (5) From `signoff run signoff/latif_slice.toml` on commit 491ab95, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
 
 (6) Sample bench as in note (3), on commit 3b2ca02, after the NMOS hold-side dummy was refitted to 7.59 um. The worst points are at slow, 1 MS/s, 0.55 V (-0.486 mV) and at fast, 10 MS/s, 0.80 V (+0.474 mV).
 
-(7) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf, with the tail bias filter and the wider ckc driver. The split by block is in section 4.7.
+(7) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf, with a 30 pF tail bias filter and the wider ckc driver. The 60 pF filter of commit 0deee86 gave the same 112.88 uW at 10 MS/s. The split by block is in section 4.7.
 
 ### 4.1 Kickback
 

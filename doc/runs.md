@@ -207,12 +207,13 @@ The deck benches/decision_cm.sp times four schematic comparators around an inter
 
 The deck benches/startup.sp ramps VDD, VREFP and VREFN from zero in 100 ns on latif_core and converts ten code centres (codes 1, 4 ... 28) from the first sampling edge, 50 ns after the ramp, in fast mode. It reads vt against vrefn 1 ns before each compare and counts the main decisions that differ from the held code. It runs from `signoff sim sweeps/latif_sweeps.toml startup --corner tt --at fast=1` on the schematic cells, and the row startup_decisions holds the count at 0.
 
-The table gives vt from vrefn 1 ns before ckc rises, in mV, and the wrong decisions, from the circuits of commit 6c19ecf. At ss_bcs ckc rises later than the deck's window for the dip, so the dip is given at tt alone.
+The table gives vt from vrefn 1 ns before ckc rises, in mV, and the wrong decisions. The 60 pF row is from commit 0deee86 and the 30 pF rows from commit 6c19ecf. At ss_bcs ckc rises later than the deck's window for the dip, so the dip is not given there. The 60 pF filter was not run at ss_bcs.
 
-| Corner | Conversion 0 | Conversion 1 | Conversion 2 | Conversion 9 | Least in the first 1.2 ns of conversion 9 | Wrong decisions in 10 conversions |
+| Filter, corner | Conversion 0 | Conversion 1 | Conversion 2 | Conversion 9 | Least in the first 1.2 ns of conversion 9 | Wrong decisions in 10 conversions |
 |---|---|---|---|---|---|---|
-| tt | -5.93 | +0.79 | +0.83 | +0.85 | -6.90 | 0 |
-| ss_bcs | -2.68 | +0.40 | +0.41 | +0.42 | | 0 |
+| 60 pF, tt | -6.00 | +0.38 | +0.41 | +0.42 | -3.39 | 0 |
+| 30 pF, tt | -5.93 | +0.79 | +0.83 | +0.85 | -6.90 | 0 |
+| 30 pF, ss_bcs | -2.68 | +0.40 | +0.41 | +0.42 | | 0 |
 
 vt reaches its steady offset by the second conversion, 150 ns after the references, and the first conversion already decides every comparator right.
 
@@ -234,7 +235,7 @@ tc changed once, and only once, on five of the six staircases. At the slow corne
 
 The deck benches/power_split.sp is the power bench with a supply for every block of latif_core, on the extracted latif_slice and latif_tcomp as in the power rows. It runs from `make power-split`, which runs `signoff sim -j 2 --out build/sweeps/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1`.
 
-The figures are from the circuits of commit 6c19ecf (vt filter at 30 pF, ckc driver 14/7 um), at tt, over periods 2 to 12 as in the power bench, and their totals equal the power bench's to the last digit printed. VDD is split by block. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them, and the ladder's mode inverter sits in the array's VDD.
+The figures are from the circuits of commit 6c19ecf (vt filter at 30 pF, ckc driver 14/7 um; the 60 pF filter of commit 0deee86 gave the same total of 112.88 uW at 10 MS/s in the power bench), at tt, over periods 2 to 12 as in the power bench, and their totals equal the power bench's to the last digit printed. VDD is split by block. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them, and the ladder's mode inverter sits in the array's VDD.
 
 | Block | 1 MS/s (uW) | 10 MS/s (uW) |
 |---|---|---|

@@ -14,3 +14,5 @@
 All four are from the slice bench at tt on the same extracted slice. The three filter rows keep the time constant at 15 ns.
 
 **Fix.** The filter holds 60 pF (200 um square of cap_cmim) behind 0.25 kOhm, which halves the dip to about 3.5 mV. The capacitor is larger than the eight slices together (0.040 against 0.030 mm2). A smaller one needs less charge from the tails at the compare edge, which is the comparator's to give (a smaller tail device, or a device on vt that returns the charge on the opposite clock edge).
+
+With 60 pF the slice bench gave +2.78 and -1.09 mV at tt, +4.53 and -0.84 mV at slow and +1.66 and -2.91 mV at fast (positions 0 and 7), so the row is met at tt and fast and stays open at slow, where position 0 read +4.41 to +4.53 mV before the filter as well.

@@ -14,11 +14,13 @@ When ckc rises, the footers pull the tail sources to vss and the 16 tail channel
 
 The dip and the value at the next compare are referred to vrefn. The value at the next compare is the steady offset of the periodic waveform, the same in every conversion, because the charge drawn and returned does not depend on the input. VREFN power is the magnitude of its current over seven periods times 0.55 V, against 7.56 uW for the DC current of the two ladders. The filter smooths the kick current below the ladder current, so VREFN no longer reverses and the excess of about 4.2 uW at 10 MS/s (11.77 against 7.56 uW in the power bench on the main circuit) goes away.
 
-A dip of a few mV takes 60 pF (0.040 mm2), about 3.5 mV by the table. 30 pF was tried first and gave about 7 mV, which moved the top interpolated threshold of the slice by 2.6 mV (design note on the vt dip and interpolation), so the filter holds 60 pF. The dip is common to all 16 tails and repeats in every conversion. The time constant of 15 ns (about 20 ns with wcs passives) recovers the reset kick to under 1 mV before the next compare at 10 MS/s, and at 1 MS/s the period is 65 times the time constant.
+A dip of a few mV takes 60 pF (0.040 mm2), which gave 3.4 mV in the start-up run below. 30 pF was tried first and gave about 7 mV, which moved the top interpolated threshold of the slice by 2.6 mV (design note on the vt dip and interpolation), so the filter holds 60 pF. The dip is common to all 16 tails and repeats in every conversion. The time constant of 15 ns (about 20 ns with wcs passives) recovers the reset kick to under 1 mV before the next compare at 10 MS/s, and at 1 MS/s the period is 65 times the time constant.
 
 ## 2. Start-up
 
-The start-up deck (benches/startup.sp, `signoff sim sweeps/latif_sweeps.toml startup --corner C --at fast=1`, recorded runs, section 9) ramps VDD, VREFP and VREFN from zero in 100 ns and converts from the first sampling edge, 50 ns after the ramp. vt trails vrefn by the time constant, so 1 ns before the first compare it is 5.9 mV low at tt and 2.7 mV low at ss_bcs. From the second conversion on it sits at its steady offset (+0.8 mV at tt, +0.4 mV at ss_bcs), and the least value in the first 1.2 ns of a compare is 6.9 mV below vrefn at tt. No main decision was wrong in the ten conversions at either corner.
+The start-up deck (benches/startup.sp, `signoff sim sweeps/latif_sweeps.toml startup --corner C --at fast=1`, recorded runs, section 9) ramps VDD, VREFP and VREFN from zero in 100 ns and converts from the first sampling edge, 50 ns after the ramp. vt trails vrefn by the time constant, so 1 ns before the first compare it is 6.0 mV low at tt with 60 pF. From the second conversion on it sits at its steady offset (+0.4 mV), and the least value in the first 1.2 ns of a compare is 3.4 mV below vrefn. No main decision was wrong in the ten conversions. The 30 pF filter gave -5.9 mV at the first compare at tt, -2.7 mV at ss_bcs, and no wrong decision at either corner.
+
+The power bench reads 112.88 uW at 10 MS/s and tt with either filter (VREFN 7.74 uW with 60 pF).
 
 ## 3. Benches
 
