@@ -219,7 +219,7 @@ vt reaches its steady offset by the second conversion, 150 ns after the referenc
 
 ## 10. tc against the input
 
-The deck benches/tc_monotonic.sp feeds the schematic latif_slice, as the slice bench does, with an input staircase in 0.2 mV steps from 4 mV below to 4 mV above the tap midpoint, one step a conversion at 10 MS/s after one conversion on the first step. Slice positions 0 and 7 hold interpolated thresholds 0 and 14. tc is read at the CLK rise that ends each conversion, and the run fails when tc changes other than once along a staircase. It runs from `make tc-monotonic` (ngspice directly, three corners, about a minute a staircase) on the circuits of commit 93448ff.
+The deck benches/tc_monotonic.sp feeds the schematic latif_slice, as the slice bench does, with an input staircase in 0.2 mV steps from 4 mV below to 4 mV above the tap midpoint, one step a conversion at 10 MS/s after one conversion on the first step. Slice positions 0 and 7 hold interpolated thresholds 0 and 14. tc is read at the CLK rise that ends each conversion, and the run fails when tc changes other than once along a staircase. It runs from `make tc-monotonic` (ngspice directly, three corners, about a minute a staircase). The run below is on commit 9623733 (vt on its share of the 60 pF filter), and the decks run by hand on commit 93448ff with the 30 pF share gave the same crossings to the step. The target ended with an error, as it must while a staircase misses its threshold.
 
 The table gives the change of tc as the middle of the two steps between which it changes, in mV from the tap midpoint.
 
