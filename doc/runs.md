@@ -267,5 +267,8 @@ The following were not run, and no figure in this record stands for them.
 - The device shares of section 2.1 at ss_bcs, and at 0.55 and 0.80 V.
 - The convert deck at ff_wcs at 1 MS/s, and at ss with wcs passives.
 - The 1 MS/s mismatch run at the slow and fast corners.
+- The power split on the 60 pF filter, and at any corner other than tt.
+- The start-up deck at 1 MS/s, and with the 60 pF filter at ss_bcs.
+- A wider staircase for interpolated threshold 0 at the slow corner.
 
 The first `make crossings` stopped with a configuration error, because `--at fast=1` was set on the clock deck, which has no fast parameter. The target now takes fast=1 from the rows, and the figures above are from the second run.
