@@ -13,7 +13,7 @@ The pins of latif_core and the encoder are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | vin | analog in | input, 0.55 to 1.05 V |
-| vrefp, vrefn | analog in | ladder references, 1.05 and 0.55 V; vrefn also biases the comparator tails |
+| vrefp, vrefn | analog in | ladder references, 1.05 and 0.55 V, driven through 20 Ohm in every bench; vrefn also biases the comparator tails through an RC filter |
 | clk | in | conversion clock, 50% duty, 1 MHz or 10 MHz |
 | fast | in | high for 10 MS/s |
 | ckreg | out | register clock for the encoder, a buffered copy of clk |
@@ -60,12 +60,12 @@ The detailed router left no violation. The routed encoder holds 185 cells (5 reg
 
 ### 3.2 Modes
 
-FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the final CI run of commit d707389.
+FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the power bench on the circuits of commit 6c19ecf (section 4, note (7)).
 
 | FAST | Rate | Ladder | Ladder current | Supply and reference power |
 |---|---|---|---|---|
-| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.7 uW |
-| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 116.8 uW |
+| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.59 uW |
+| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 112.88 uW |
 
 The parallel ladder lowers the tap impedance tenfold, so that the taps recover from the comparators' kicks within the shorter period. The first code sampled after FAST changes is not guaranteed, although in the FAST toggle run (doc/runs.md, sections 3 and 5.2) every code was right, the first after each change included.
 
@@ -83,16 +83,16 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 | Worst interpolated threshold from tap midpoint, on the array's inputs (2) | 10 MS/s | 4.63 | 4.97 | 4.75 | mV |
 | Taps from nominal when con falls (2) | 10 MS/s | -0.74 to +1.35 | +0.24 to +1.22 | -1.78 to +1.46 | mV |
 | Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 8.79 | | ns |
-| Supply and reference power | 1 MS/s | 11.7 | | | uW |
-| Supply and reference power | 10 MS/s | 116.8 | | | uW |
+| Supply and reference power (7) | 1 MS/s | 11.59 | | | uW |
+| Supply and reference power (7) | 10 MS/s | 112.88 | | | uW |
 | Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.49 | | | mV |
 | Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.78 | | | mV |
 | S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (6) | worst of both modes | 0.398 | 0.486 | 0.474 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.786 | 0.087 | mV |
 | Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
 | Comparator 0 decision on its threshold, from ckc rise (3) | 10 MS/s | 2.39 | 4.68 | 1.95 | ns |
-| Least gap between ordered clock edges | both rates | 0.52 | 0.55 | 0.49 | ns |
-| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.40 | 0.13 | 0.48 | ps |
+| Least gap between ordered clock edges (7) | both rates | 0.504 | 0.516 | 0.494 | ns |
+| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.695 | -0.11 | 0.768 | ps |
 | Interpolated threshold of the slice alone, worst of positions 0 and 7 (5) | extracted | 2.91 | 4.41 | -2.72 | mV |
 
 (1) From the final CI run (`.ci/run` on a clean clone of commit d707389). The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench at tt, on the extracted slice. The 8 seeds that the same run drew at slow and fast gave a worst main sigma of 4.82 mV at slow and 3.91 mV at fast (main threshold 15, the top comparator) and a worst interpolated sigma of 2.78 and 3.13 mV.
@@ -101,11 +101,13 @@ The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27
 
 (3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
 
-(4) From `signoff run signoff/latif_tcomp.toml` on the extracted layout, with kit NAND drivers, the array's ready loads and one encoder input on tc. The encoder input, which tcb does not have, causes the offset: without it the extracted offset at tt is 0.03 ps.
+(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 0deee86, on the extracted layout, driven by the readies of the two comparators of an extracted slice, each 1 LSB from its tap on one level, with the array's ready loads and one encoder input on tc. The skew is read where each ready crosses half the supply.
 
 (5) From `signoff run signoff/latif_slice.toml` on commit 491ab95, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
 
 (6) Sample bench as in note (3), on commit 3b2ca02, after the NMOS hold-side dummy was refitted to 7.59 um. The worst points are at slow, 1 MS/s, 0.55 V (-0.486 mV) and at fast, 10 MS/s, 0.80 V (+0.474 mV).
+
+(7) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf, with a 30 pF tail bias filter and the wider ckc driver. The 60 pF filter of commit 0deee86 gave the same 112.88 uW at 10 MS/s. The split by block is in section 4.7.
 
 ### 4.1 Kickback
 
@@ -225,6 +227,29 @@ The eight slices and seven seam time comparators take 0.030 mm2 before the ladde
 
 ![Figure 4. latif_slice layout](figures/latif_slice.png)
 
+### 4.7 Power by block
+
+The power split is from `make power-split` (benches/power_split.sp, the power bench with a VDD for every block) on the circuits of commit 6c19ecf at tt, with the extracted slice and time comparator, recorded in doc/runs.md (section 11). Its totals equal the power bench's. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them.
+
+| Block | 1 MS/s | 10 MS/s | Unit |
+|---|---|---|---|
+| Sample-and-hold | 0.066 | 0.653 | uW |
+| Ladders | 2.375 | 22.078 | uW |
+| Comparators, ready NANDs and time comparators | 5.926 | 58.219 | uW |
+| Clock buffers and switch drivers | 2.155 | 21.443 | uW |
+| Encoder | 1.067 | 10.490 | uW |
+| Total | 11.589 | 112.883 | uW |
+
+The same runs give the power by supply below, each direction of a reference by its magnitude.
+
+| Supply | 1 MS/s | 10 MS/s | Unit |
+|---|---|---|---|
+| VDD | 9.214 | 90.805 | uW |
+| VREFP, sourcing | 1.314 | 14.351 | uW |
+| VREFP, sinking | 0 | 0 | uW |
+| VREFN, sourcing | 0.186 | 0.095 | uW |
+| VREFN, sinking | 0.876 | 7.632 | uW |
+
 ## 5. Blocks
 
 The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_cmim.
@@ -237,5 +262,5 @@ The blocks are hand-written SPICE subcircuits on sg13_lv devices, rhigh and cap_
 | latif_tcomp | cross-coupled NAND SR latch (1.5/0.2 um devices) with buffered outputs; drawn in 43.5 um2 with mirrored halves (doc/figures/latif_tcomp.png) |
 | latif_slice | two comparators and their time comparator; drawn in 3716 um2 (`signoff run signoff/latif_slice.toml`) with the comparators mirrored about the time comparator and common-centroid input pairs (doc/figures/latif_slice.png) |
 | latif_clock | starved-inverter delay taps and the phase logic |
-| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, 2 pF vrefn decoupling |
+| latif_array | ladder, 8 slices, 7 seam time comparators, two end dummies, tail bias vt from vrefn through about 0.25 kOhm of rhigh onto 60 pF of cap_cmim (200 um square) |
 | latif_encoder | SystemVerilog, synthesised to 88 sg13g2_stdcell cells |

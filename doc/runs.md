@@ -203,7 +203,62 @@ At the slow and fast corners of the specification (slow at -40 C, fast at 85 C) 
 
 The deck benches/decision_cm.sp times four schematic comparators around an interpolated threshold, on the schematic cell and on copies with the couplings of the extracted comparator, at the three sign-off corners. It runs from `make decision-cm`, about 25 s a corner. Its trials of the tail, the pair, the footer and push capacitors from each gate to ckc, the table of predicted thresholds and the cost of the best change are in the design note on decision time against common mode. No trial was adopted, because the best one costs 13.4 uW at 10 MS/s against 3.2 uW of power margin.
 
-## 9. Runs not made
+## 9. Start-up of the tail bias filter
+
+The deck benches/startup.sp ramps VDD, VREFP and VREFN from zero in 100 ns on latif_core and converts ten code centres (codes 1, 4 ... 28) from the first sampling edge, 50 ns after the ramp, in fast mode. It reads vt against vrefn 1 ns before each compare and counts the main decisions that differ from the held code. It runs from `signoff sim sweeps/latif_sweeps.toml startup --corner tt --at fast=1` on the schematic cells, and the row startup_decisions holds the count at 0.
+
+The table gives vt from vrefn 1 ns before ckc rises, in mV, and the wrong decisions. The 60 pF row is from commit 0deee86 and the 30 pF rows from commit 6c19ecf. At ss_bcs ckc rises later than the deck's window for the dip, so the dip is not given there. The 60 pF filter was not run at ss_bcs.
+
+| Filter, corner | Conversion 0 | Conversion 1 | Conversion 2 | Conversion 9 | Least in the first 1.2 ns of conversion 9 | Wrong decisions in 10 conversions |
+|---|---|---|---|---|---|---|
+| 60 pF, tt | -6.00 | +0.38 | +0.41 | +0.42 | -3.39 | 0 |
+| 30 pF, tt | -5.93 | +0.79 | +0.83 | +0.85 | -6.90 | 0 |
+| 30 pF, ss_bcs | -2.68 | +0.40 | +0.41 | +0.42 | | 0 |
+
+vt reaches its steady offset by the second conversion, 150 ns after the references, and the first conversion already decides every comparator right.
+
+## 10. tc against the input
+
+The deck benches/tc_monotonic.sp feeds the schematic latif_slice, as the slice bench does, with an input staircase in 0.2 mV steps from 4 mV below to 4 mV above the tap midpoint, one step a conversion at 10 MS/s after one conversion on the first step. Slice positions 0 and 7 hold interpolated thresholds 0 and 14. tc is read at the CLK rise that ends each conversion, and the run fails when tc changes other than once along a staircase. It runs from `make tc-monotonic` (ngspice directly, three corners, about a minute a staircase). The run below is on commit 9623733 (vt on its share of the 60 pF filter), and the decks run by hand on commit 93448ff with the 30 pF share gave the same crossings to the step. The target ended with an error, as it must while a staircase misses its threshold.
+
+The table gives the change of tc as the middle of the two steps between which it changes, in mV from the tap midpoint.
+
+| Corner | Threshold 0 (position 0) | Threshold 14 (position 7) |
+|---|---|---|
+| tt | +2.5, one change | +1.1, one change |
+| slow | no change, tc low over the whole staircase | +0.3, one change |
+| fast | +1.7, one change | +1.9, one change |
+
+tc changed once, and only once, on five of the six staircases. At the slow corner interpolated threshold 0 lies more than 4 mV above its tap midpoint (the slice bench gave +4.5 mV there, design note on the slice layout), so the staircase does not reach it and the run fails there. A wider staircase at that corner was not run.
+
+## 11. Power by block
+
+The deck benches/power_split.sp is the power bench with a supply for every block of latif_core, on the extracted latif_slice and latif_tcomp as in the power rows. It runs from `make power-split`, which runs `signoff sim -j 2 --out build/sweeps/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1`.
+
+The figures are from the circuits of commit 6c19ecf (vt filter at 30 pF, ckc driver 14/7 um; the 60 pF filter of commit 0deee86 gave the same total of 112.88 uW at 10 MS/s in the power bench), at tt, over periods 2 to 12 as in the power bench, and their totals equal the power bench's to the last digit printed. VDD is split by block. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them, and the ladder's mode inverter sits in the array's VDD.
+
+| Block | 1 MS/s (uW) | 10 MS/s (uW) |
+|---|---|---|
+| Sample-and-hold (switch dummies on its own VDD) | 0.066 | 0.653 |
+| Ladders (VREFP and VREFN) | 2.375 | 22.078 |
+| Comparators, ready NANDs and time comparators (latif_array VDD) | 5.926 | 58.219 |
+| Clock buffers and switch drivers (latif_clock) | 2.155 | 21.443 |
+| Encoder (synthesised gates, ckreg registers) | 1.067 | 10.490 |
+| Total | 11.589 | 112.883 |
+
+The table below gives the same runs by supply, each direction of a reference by its magnitude.
+
+| Supply | 1 MS/s (uW) | 10 MS/s (uW) |
+|---|---|---|
+| VDD | 9.214 | 90.805 |
+| VREFP, sourcing | 1.314 | 14.351 |
+| VREFP, sinking | 0 | 0 |
+| VREFN, sourcing | 0.186 | 0.095 |
+| VREFN, sinking | 0.876 | 7.632 |
+
+VREFN sinks the ladder current, 7.56 uW at 10 MS/s and 0.69 uW at 1 MS/s. The tail charge, smoothed by vt's filter, stays below the ladder current at 10 MS/s and reverses VREFN for 0.095 uW only, where the main circuit read 11.77 uW for VREFN (power bench, tt, fast mode, on commit 12328c7). At 1 MS/s the ladder current is ten times lower, and the reversal costs 0.19 uW. The clock block reads 21.4 uW here against 15.1 uW in the clock bench, because here it drives the extracted slices' clock wiring.
+
+## 12. Runs not made
 
 The following were not run, and no figure in this record stands for them.
 
@@ -212,5 +267,8 @@ The following were not run, and no figure in this record stands for them.
 - The device shares of section 2.1 at ss_bcs, and at 0.55 and 0.80 V.
 - The convert deck at ff_wcs at 1 MS/s, and at ss with wcs passives.
 - The 1 MS/s mismatch run at the slow and fast corners.
+- The power split on the 60 pF filter, and at any corner other than tt.
+- The start-up deck at 1 MS/s, and with the 60 pF filter at ss_bcs.
+- A wider staircase for interpolated threshold 0 at the slow corner.
 
 The first `make crossings` stopped with a configuration error, because `--at fast=1` was set on the clock deck, which has no fast parameter. The target now takes fast=1 from the rows, and the figures above are from the second run.
