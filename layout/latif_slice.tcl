@@ -20,7 +20,10 @@ set size(inverter_n)  {0.5  0.13 1}
 set size(inverter_p)  {1    0.13 1}
 set size(nand_n)      {0.5  0.13 1}
 set size(nand_p)      {1    0.13 1}
-set size(gate_cap)    {6.3  6.3}
+set size(buffer_n)    {2    0.13 2}
+set size(buffer_p)    {4    0.13 2}
+set size(gate_cap)    {4.6  4.6}
+set size(push_cap)    {3.65 3.65}
 
 # ----------------------------------------------------------------------------
 # Floor plan (um)
@@ -214,22 +217,26 @@ proc mirror_net {net} {
 # Left half of each row from the outer edge in: size, gate, source, drain,
 # and "half" for a device split into two mirrored halves. The right half is
 # its mirror image with outn and outp, xp and xm, gp and gm exchanged. The
-# hold-side dummies have no mirror image, and their places on the right
-# stay empty.
+# hold-side dummies have no mirror image; the ready buffer takes their
+# places on the right, on the inner side of the slice next to the time
+# comparator. Its two inverters share the source stripe, and the gate
+# field lists the gate of each finger.
 set nmos_left {
+    {buffer_n    {rdyn rdyp} vss {rdyp rdy} right}
     {dummy_n     conb inp inp  left}
     {isolation_n con  inp gp   whole}
     {nand_n      outp vss rna  whole}
-    {nand_n      outn rna rdy  whole}
+    {nand_n      outn rna rdyn whole}
     {inverter_n  outn vss th   whole}
     {footer      ckc  vss foot half}
     {tail        vt   foot tail half}
     {latch_n     outp xp  outn whole}
 }
 set pmos_left {
+    {buffer_p    {rdyn rdyp} vdd {rdyp rdy} right}
     {dummy_p     con  inp inp  left}
     {isolation_p conb inp gp   whole}
-    {nand_p      outn vdd rdy  whole}
+    {nand_p      outn vdd rdyn whole}
     {inverter_p  outn vdd th   whole}
     {reset       ckc  vdd outn whole}
     {reset       ckc  vdd xp   whole}
@@ -240,9 +247,28 @@ set pmos_left {
 # outer edge.
 proc half_rows {row list x0} {
     set x $x0
+    set start $x0
     foreach entry [lreverse $list] {
         lassign $entry key gate source drain share
         lassign [sized $key] w l nf
+
+        # A right-only device shares the place of the left-only one outside it
+        if {$share eq "right"} {
+            set regions {}
+            for {set j 0} {$j <= $nf} {incr j} {
+                lappend regions [expr {$j % 2 ? $source : [lindex $drain [expr {$j / 2}]]}]
+            }
+            set gates {}
+            for {set i 0} {$i < $nf} {incr i} {
+                lappend gates [list [lindex $gate $i] $i [expr {$i % 2 ? "right" : "left"}]]
+            }
+            lassign [extent $l $nf {left right}] left right
+            set xr [expr {$start - $left}]
+            mos $row $xr $w $l $nf $regions $gates
+            set x [expr {max($x, $xr + $right)}]
+            continue
+        }
+        set start $x
         if {$share eq "half"} {
             if {$nf % 2} { error "$key needs an even finger count to be split" }
             set nf [expr {$nf / 2}]
@@ -310,7 +336,12 @@ set plate_w [expr {$cap_w + 1.2}]
 set plate_l [expr {$cap_l + 1.2}]
 set cap_via [expr {max($pmos_edge + 0.8, $plate_w + 0.5 + 0.61)}]
 set cap_x [expr {$cap_via - 0.61 - $plate_w / 2.0}]
-set half_width [expr {max($nmos_edge, $pmos_edge, $cap_via + 0.5) + 1.2}]
+lassign $size(push_cap) push_w push_l
+set push_plate_w [expr {$push_w + 1.2}]
+set push_plate_l [expr {$push_l + 1.2}]
+set push_x [expr {$cap_via - 0.61 - $push_plate_w / 2.0}]
+set push_via [expr {$cap_via + 1.2}]
+set half_width [expr {max($nmos_edge, $pmos_edge, $push_via + 0.5) + 1.2}]
 set left_rail [expr {0.3 - $half_width}]
 set left_cap  [expr {0.9 - $half_width}]
 
@@ -335,9 +366,14 @@ set left_cap  [expr {0.9 - $half_width}]
 # slots and the quiet vt keep the shared clocks apart, since each of them
 # runs the width of the slice.
 set order {vss {gp} {gm} vss_1 tail foot {rna rnb} vss_2 {xp} {xm} vss_3 {outn} {outp}
-           vss_4 {inp inm} vss_5 {th thb} con - vt - conb - rdy - ckc}
+           vss_4 {inp inm} vss_5 {th thb} con - vt - conb - rdyn rdyp rdy - ckc}
 set shields [lsearch -all -inline -glob $order vss*]
-set shared {ckc con conb vt rdy}
+set shared {ckc con conb vt}
+
+# The buffer's output side stays on the inner side. Its tracks are crossed
+# only by the stubs of the gm half, but they switch after the comparator has
+# decided and switch back at the reset, before the gates rejoin.
+set one_sided {rdyp rdy}
 foreach terminal $terminals {
     lassign $terminal net x
     if {$net in {vdd vss}} continue
@@ -346,9 +382,12 @@ foreach terminal $terminals {
 }
 lappend reach(gp) [expr {-$cap_via}]
 lappend reach(gm) $cap_via
+lappend reach(ckc) [expr {-$push_via}] $push_via
 foreach net [array names reach] {
     set xs [concat $reach($net) [lmap x $reach([mirror_net $net]) {expr {-$x}}]]
+    if {$net in $one_sided} { set xs $reach($net) }
     set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    if {$net eq "rdy"} { lset span($net) 1 $half_width }
     if {$net in $shared} {
         set span($net) [list [expr {min([lindex $span($net) 0], -$cap_via - 0.3)}] $half_width]
     }
@@ -467,23 +506,42 @@ rect metal1 -$half_width $top $half_width [expr {$top + 0.5}]
 
 # Bottom plates (Metal5) on ground through a joining strip; each top plate
 # leaves on TopMetal1 for a TopVia1 beside its plate, down to its gate track.
+# The push capacitors sit in a row above with their bottom plates on ckc,
+# whose two lines down to the ckc track are mirror images, so that both
+# gates see the same coupling to the clock.
 set cap_y [expr {$top + 1.5 + $plate_l / 2.0}]
-load cap_gate -silent
-sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
-    [dict create w $cap_w l $cap_l guard 0 doports 0]]
-save cap_gate
+set push_y [expr {$cap_y + $plate_l / 2.0 + 1.0 + $push_plate_l / 2.0}]
+foreach {cell w l} [list cap_gate $cap_w $cap_l cap_push $push_w $push_l] {
+    load $cell -silent
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+        [dict create w $w l $l guard 0 doports 0]]
+    save $cell
+}
 load latif_strongarm
 foreach {side net} {-1 gp 1 gm} {
-    getcell cap_gate child 0 0 parent [expr {$side * $cap_x}]um ${cap_y}um
     set xv [expr {$side * $cap_via}]
-    set edge [expr {$side * ($cap_x + $cap_w / 2.0 - 0.2)}]
-    set inside [expr {$edge - $side * 0.5}]
-    rect metal6 [expr {min($inside, $xv + $side * 0.82)}] [expr {$cap_y - 0.82}] \
-        [expr {max($inside, $xv + $side * 0.82)}] [expr {$cap_y + 0.82}]
-    square via5 $xv $cap_y 0.31
-    square via4 $xv $cap_y 0.1
-    vline metal4 $xv [expr {$cap_y + 0.15}] [expr {[track_y $net] - 0.15}]
+    foreach {cell x y w} [list cap_gate $cap_x $cap_y $cap_w cap_push $push_x $push_y $push_w] {
+        getcell $cell child 0 0 parent [expr {$side * $x}]um ${y}um
+        set edge [expr {$side * ($x + $w / 2.0 - 0.2)}]
+        set inside [expr {$edge - $side * 0.5}]
+        rect metal6 [expr {min($inside, $xv + $side * 0.82)}] [expr {$y - 0.82}] \
+            [expr {max($inside, $xv + $side * 0.82)}] [expr {$y + 0.82}]
+        square via5 $xv $y 0.31
+        square via4 $xv $y 0.1
+    }
+    vline metal4 $xv [expr {$push_y + 0.15}] [expr {[track_y $net] - 0.15}]
     square via3 $xv [track_y $net] 0.1
+
+    # Push plate out to its ckc line above the TopVia1 of the gate
+    set xc [expr {$side * $push_via}]
+    set ystrip [expr {$push_y + $push_plate_l / 2.0 - 0.4}]
+    set plate_edge [expr {$side * ($push_x + $push_plate_w / 2.0 - 0.3)}]
+    set strip_end [expr {$xc + $side * 0.3}]
+    rect metal5 [expr {min($plate_edge, $strip_end)}] [expr {$ystrip - 0.4}] \
+        [expr {max($plate_edge, $strip_end)}] [expr {$ystrip + 0.4}]
+    square via4 $xc $ystrip 0.1
+    vline metal4 $xc [expr {$ystrip + 0.15}] [expr {[track_y ckc] - 0.15}]
+    square via3 $xc [track_y ckc] 0.1
 }
 set strip [expr {$cap_y - $plate_l / 2.0}]
 rect metal5 [expr {$left_cap - 0.3}] $strip [expr {$cap_x + $plate_w / 2.0}] [expr {$strip + 0.8}]

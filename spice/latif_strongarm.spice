@@ -27,8 +27,10 @@ XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * the pair and makes its speed follow the input common mode. 60 fF keeps the
 * hold node, its 16 gate loads and the 1 kOhm source within 0.5 mV of a
 * full-scale step after one track phase at the slow corner.
-XCgp gp vss cap_cmim w=6.3u l=6.3u
-XCgm gm vss cap_cmim w=6.3u l=6.3u
+XCgp gp vss cap_cmim w=4.6u l=4.6u
+XCpp gp ckc cap_cmim w=3.65u l=3.65u
+XCgm gm vss cap_cmim w=4.6u l=4.6u
+XCpm gm ckc cap_cmim w=3.65u l=3.65u
 
 * Input pair
 * WL = 8 um2 for about 1.4 mV of Vth sigma a device; L = 0.5 um lowers Vth
@@ -70,15 +72,22 @@ XMoNn th   outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 XMoPp thb  outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMoNp thb  outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* Ready NAND
+* Ready NAND and buffer
 * Two stacks in opposite order, so that either output falling sees the same
 * pull-up load (j and j+1 decide opposite ways at the interpolation point).
-XMrP1 rdy outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMrP2 rdy outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMrN1 rdy outn rna vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMrN2 rna outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMrN3 rdy outp rnb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMrN4 rnb outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The NAND drives only the buffer, and the inverter pair turns the slow fall
+* of an output near balance into a sharp ready edge, so that a load on rdy
+* is not a delay that depends on the common mode.
+XMrP1 rdyn outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrP2 rdyn outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrN1 rdyn outn rna vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrN2 rna  outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrN3 rdyn outp rnb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrN4 rnb  outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMbP1 rdyp rdyn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbN1 rdyp rdyn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbP2 rdy  rdyp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMbN2 rdy  rdyp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Wire loads come from the extracted slice (build/layout/latif_slice.gds).
 .ends latif_strongarm
