@@ -16,7 +16,7 @@ CROSS_BENCHES := sample clock resolve convert
 # Two ngspice processes at most, because the cores are shared
 SWEEP_JOBS   := 2
 
-.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise plots decision-cm
+.PHONY: all build test signoff clean crossings fast-toggle mismatch-1msps noise plots decision-cm decision-slice
 
 all: signoff
 
@@ -98,7 +98,14 @@ DCM_tt       := tt   typ 27  1.2
 DCM_slow     := ss   wcs -40 1.08
 DCM_fast     := ff   bcs 85  1.32
 
-decision-cm: | $(SWEEP_LOGS)
+# decision-slice times the extracted slice of the last latif_slice sign-off run
+SLICE_NETLIST := build/signoff/latif_slice/netlists/latif_slice.spice
+decision-cm:    DCM_DECK := decision_cm
+decision-slice: DCM_DECK := decision_slice
+decision-slice: DCM      := $(SWEEP_LOGS)/decision_slice
+
+decision-cm decision-slice: | $(SWEEP_LOGS)
+	$(if $(filter decision-slice,$@),test -s $(SLICE_NETLIST) || { echo "no $(SLICE_NETLIST): run signoff run signoff/latif_slice.toml --only pex"; exit 1; })
 	mkdir -p $(DCM)
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	    'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' \
@@ -109,9 +116,9 @@ decision-cm: | $(SWEEP_LOGS)
 	        ".lib $(MODELS)/cornerCAP.lib cap_$$2" ".lib $(MODELS)/cornerDIO.lib dio_$$1" \
 	        ".temp $$3" ".param vdd=$$4 vrefp=1.05 vrefn=0.55" ".option reltol=1e-4 method=gear" > $(DCM)/$$corner.inc; \
 	    echo "== $$corner"; \
-	    (cd $(DCM) && ngspice -b $(CURDIR)/benches/decision_cm.sp $$corner.inc) > $(DCM)/$$corner.log 2>&1 || status=1; \
+	    (cd $(DCM) && ngspice -b $(CURDIR)/benches/$(DCM_DECK).sp $$corner.inc) > $(DCM)/$$corner.log 2>&1 || status=1; \
 	    grep '^pair' $(DCM)/$$corner.log || status=1; \
-	done; exit $$status; } | tee $(DCM)/decision_cm.log
+	done; exit $$status; } | tee $(DCM)/$(DCM_DECK).log
 
 $(SWEEP_LOGS):
 	mkdir -p $@

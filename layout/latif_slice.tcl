@@ -252,8 +252,11 @@ proc half_rows {row list x0} {
         lassign $entry key gate source drain share
         lassign [sized $key] w l nf
 
-        # A right-only device shares the place of the left-only one outside it
+        # A right-only device shares the place of the left-only one outside
+        # it. The buffer's PMOS stands over its NMOS, beyond the PMOS row in
+        # a well of its own, so that its inner nodes stay short.
         if {$share eq "right"} {
+            global buffer_x buffer_edge
             set regions {}
             for {set j 0} {$j <= $nf} {incr j} {
                 lappend regions [expr {$j % 2 ? $source : [lindex $drain [expr {$j / 2}]]}]
@@ -263,9 +266,15 @@ proc half_rows {row list x0} {
                 lappend gates [list [lindex $gate $i] $i [expr {$i % 2 ? "right" : "left"}]]
             }
             lassign [extent $l $nf {left right}] left right
-            set xr [expr {$start - $left}]
+            if {$row eq "n"} {
+                set xr [expr {$start - $left}]
+                set buffer_x $xr
+                set x [expr {max($x, $xr + $right)}]
+            } else {
+                set xr $buffer_x
+                set buffer_edge [expr {$xr + $right}]
+            }
             mos $row $xr $w $l $nf $regions $gates
-            set x [expr {max($x, $xr + $right)}]
             continue
         }
         set start $x
@@ -370,10 +379,10 @@ set order {vss {gp} {gm} vss_1 tail foot {rna rnb} vss_2 {xp} {xm} vss_3 {outn} 
 set shields [lsearch -all -inline -glob $order vss*]
 set shared {ckc con conb vt}
 
-# The buffer's output side stays on the inner side. Its tracks are crossed
-# only by the stubs of the gm half, but they switch after the comparator has
-# decided and switch back at the reset, before the gates rejoin.
-set one_sided {rdyp rdy}
+# The ready nets run only as far as their terminals. Beyond the PMOS row
+# no stub of a mirrored net reaches them, and both capacitor lines cross
+# rdyn.
+set one_sided {rdyn rdyp rdy}
 foreach terminal $terminals {
     lassign $terminal net x
     if {$net in {vdd vss}} continue
@@ -495,9 +504,10 @@ foreach net $shields {
 
 # Well, well tap and supply rail; the nSD keeps 0.24 um inside the well
 set well [expr {$pmos_edge + 0.3}]
-rect nwell -$well [expr {$pmos_bottom - 0.4}] $well [expr {$top + 0.71}]
-rect nsd [expr {0.25 - $well}] [expr {$top + 0.1}] [expr {$well - 0.25}] [expr {$top + 0.4}]
-rect nsc [expr {0.35 - $well}] [expr {$top + 0.17}] [expr {$well - 0.35}] [expr {$top + 0.33}]
+set well_right [expr {$buffer_edge + 0.3}]
+rect nwell -$well [expr {$pmos_bottom - 0.4}] $well_right [expr {$top + 0.71}]
+rect nsd [expr {0.25 - $well}] [expr {$top + 0.1}] [expr {$well_right - 0.25}] [expr {$top + 0.4}]
+rect nsc [expr {0.35 - $well}] [expr {$top + 0.17}] [expr {$well_right - 0.35}] [expr {$top + 0.33}]
 rect metal1 -$half_width $top $half_width [expr {$top + 0.5}]
 
 # ----------------------------------------------------------------------------

@@ -22,11 +22,14 @@ XMiRP inm conb gm vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XMdSN inp conb inp vss sg13_lv_nmos w=0.38u l=0.4u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u
 XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Gate hold capacitors
-* An isolated gate follows the falling tail node through Cgs, which starves
-* the pair and makes its speed follow the input common mode. 60 fF keeps the
-* hold node, its 16 gate loads and the 1 kOhm source within 0.5 mV of a
-* full-scale step after one track phase at the slow corner.
+* Gate hold and push capacitors
+* An isolated gate follows the falling tail node through Cgs, and at the
+* bottom of the span that starves the tail device, so the bottom comparators
+* decide late and pull the interpolated thresholds up. The push capacitor
+* lifts each gate as ckc rises and holds the tail node up. It must be linear
+* to keep its share the same at every corner. Its bottom plate is on ckc,
+* which is low while the gates track, so the gate settles against the sum
+* of both, about 53 fF.
 XCgp gp vss cap_cmim w=4.6u l=4.6u
 XCpp gp ckc cap_cmim w=3.65u l=3.65u
 XCgm gm vss cap_cmim w=4.6u l=4.6u

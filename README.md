@@ -98,7 +98,7 @@ Two commands do all set-up and work from a clone:
 | `make layout-pictures` | redraws the committed pictures of the drawn cells in `doc/figures/` |
 | `make test` | builds the encoder and runs the pytest suite |
 | `make crossings`, `make fast-toggle`, `make mismatch-1msps` | recorded runs outside CI, from `sweeps/latif_sweeps.toml`: the block benches at the crossings of the specification's ranges, the staircase with FAST changed between samples, and the 1 MS/s mismatch run on 8 seeds |
-| `make noise`, `make decision-cm` | the noise estimate from .noise, and the comparator's decision time against tap level, at the three sign-off corners |
+| `make noise`, `make decision-cm`, `make decision-slice` | the noise estimate from .noise, and the comparator's decision time against tap level at the three sign-off corners, on the schematic comparator and on the extracted slice of the last `signoff run signoff/latif_slice.toml` |
 | `make plots PLOT_RUN=DIR` | redraws the datasheet's plots from a run's spec folder holding the characterise, pair and mismatch benches |
 
 `signoff` is a tool that the project needs, installed on the machine and not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make signoff` prints first. `.ci/run` installs the Python packages (numpy, pytest), checks for the tools that the machine image provides (ngspice 45, Icarus Verilog, Yosys, OpenROAD with the ORFS flow, Magic, KLayout, signoff) and calls both commands.
