@@ -26,10 +26,10 @@ XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * An isolated gate follows the falling tail node through Cgs, and at the
 * bottom of the span that starves the tail device, so the bottom comparators
 * decide late and pull the interpolated thresholds up. The push capacitor
-* lifts each gate as ckc rises and holds the tail node up. It must be linear
-* to keep its share the same at every corner. Its bottom plate is on ckc,
-* which is low while the gates track, so the gate settles against the sum
-* of both, about 53 fF.
+* lifts each gate as ckc rises and holds the tail node up. It is linear, so
+* its share of the gate swing is the same at every corner. Its bottom plate
+* is on ckc, which is low while the gates track, so the gate settles against
+* the sum of both, about 53 fF.
 XCgp gp vss cap_cmim w=4.6u l=4.6u
 XCpp gp ckc cap_cmim w=3.65u l=3.65u
 XCgm gm vss cap_cmim w=4.6u l=4.6u
@@ -45,7 +45,10 @@ XM2 xm gm tail vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19.04u ps
 * Current-defined tail
 * The gate stays on vt, so the integration current is set from the first
 * picosecond of compare at every corner and no switch threshold enters it.
-* 8 um2 keeps its share of an interpolated threshold near 0.4 mV.
+* 8 um2 keeps its share of an interpolated threshold near 0.4 mV. A tail of
+* less current and the same area (4/1 or 4/2 um) needs less push at the
+* bottom but decides later at the top, where the pairs then fall further
+* below their midpoints at the slow corner.
 XMt tail vt foot vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * Footer
