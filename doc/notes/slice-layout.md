@@ -106,3 +106,7 @@ The worst figure improves at tt (1.78 to 0.72 mV), stays within one cell of the 
 **Cause.** Not traced. The time comparator does not always follow the order of its two ready edges when they arrive within about 30 ps, and the lighter wiring makes the comparators faster at fast, so a few picoseconds of unequal delay stand for more of the input.
 
 **Fix.** Not made in the layout. The figure needs a time comparator that follows the arrival order, and a comparator whose delay asymmetry does not depend on the loads; until then the row cannot tell a layout change of a few tenths of a mV.
+
+## 8. Push capacitors and ready buffer
+
+The comparator now has a 20 fF push capacitor on each gate, drawn in a second capacitor row above the gate capacitors, with its bottom plate joined to ckc by one Metal4 line on each side, so that both gates see the same coupling to the clock (1.47 fF each, equal within 0.01 fF). The ready buffer takes the places on the inner side that the hold-side dummies leave empty, its PMOS over its NMOS in a well of its own beyond the PMOS row, and rdyn, rdyp and rdy run only as far as their terminals. The slice then has 393 fF of wiring (353 fF before). Its figures, the planted fault and the wiring by net are in the design note 'Push capacitors and buffered ready'.
