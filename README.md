@@ -18,7 +18,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | convert, code error over the staircase, both modes (1) | 1 LSB | 0 | 0 | 0 | met |
-| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred (7) | 3 mV | 5.01 | 5.14 | 5.69 | open |
+| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred (10) | 3 mV | 2.20 | 2.63 | 3.93 | open at fast |
 | model_agreement, model against transistors, worst of 15 interpolated thresholds (7) | 2 mV | 1.19 | 1.89 | 1.61 | met |
 | model_sndr and model_sndr_stretch, worst seed of 2, 4096-sample sine at 4.998 MHz (8) | 27 dB (stretch 29 dB) | 30.10 | 30.08 | 29.58 | met |
 | model_dnl_stretch, worst seed of 2 (8) | 0.5 LSB | 0.41 | 0.44 | 0.42 | met (stretch) |
@@ -29,9 +29,9 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 | sample_pedestal, pedestal at the gate, worst of both modes (3) | 0.5 mV | 0.398 | 0.486 | 0.474 | met (own row) |
 | clock_order, least gap between ordered clock edges | 0.3 ns | 0.52 | 0.55 | 0.49 | met (own row) |
 | resolve, extracted slice (1) | 40 ns | | 8.79 | | met |
-| power_1msps, power_10msps | 15 and 120 uW | 11.7 and 116.8 | | | met |
+| power_1msps, power_10msps (10) | 15 and 120 uW | 11.7 and 116.8 | | | not rerun with the push capacitors |
 | tcomp_offset, extracted time comparator (latif_tcomp configuration) (4) | 1 ps | 0.40 | 0.13 | 0.48 | met |
-| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.91 | 4.41 | -2.72 | open at slow |
+| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | -0.16 | -1.28 | 2.03 | met |
 | encoder_bench, failures of the encoder bench around the model (5) | 0 | 0 | | | met (no corners) |
 | encoder_reset, unknown outputs of the RTL and the gate netlist after reset (5) | 0 | 0 | | | met (no corners) |
 | encoder_routed, router violations of the ORFS flow (6) | 0 | 0 | | | met |
@@ -41,7 +41,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 
 (1) From the CI run of commit d707389 (`.ci/run` on a clean clone, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
 
-(2) From `signoff run signoff/latif_slice.toml` on commit 491ab95, signed figures of the worst of slice positions 0 and 7.
+(2) From `signoff run signoff/latif_slice.toml -j 1` on commit a3ed741, signed figures of the worst of slice positions 0 and 7.
 
 (3) From the sample bench on commit 3b2ca02 and again in the CI run of commit d707389, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
 
@@ -56,6 +56,8 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 (8) From `signoff sim signoff/latif.toml mismatch --corner C --samples 2` on commit 7ef2b0b. Both seeds located all 31 thresholds at every corner. The rows take the worst of 8 seeds in CI.
 
 (9) From `signoff sim signoff/latif.toml characterise --corner C --at fast=1` on commit 7ef2b0b.
+
+(10) From `signoff sim signoff/latif.toml pair --corner C --at fast=1 -j 1` on commit 5fd03ce, with the 20 fF push capacitors and the buffered ready (design note 'Push capacitors and buffered ready'). The power figures are those of commit 7ef2b0b, before the push; the decision-time deck puts the push and the buffer at about 25 uW more at 10 MS/s.
 
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each with the row that must catch it. They are listed below.
