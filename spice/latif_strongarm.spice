@@ -29,7 +29,9 @@ XMdSP inp con  inp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 * lifts each gate as ckc rises and holds the tail node up. It is linear, so
 * its share of the gate swing is the same at every corner. Its bottom plate
 * is on ckc, which is low while the gates track, so the gate settles against
-* the sum of both, about 53 fF.
+* the sum of both, about 53 fF. The push also lifts the top comparators'
+* gates above the supply, where the pair has no gain before the latch, so
+* their mismatch reaches the input whole at the slow corner.
 XCgp gp vss cap_cmim w=4.6u l=4.6u
 XCpp gp ckc cap_cmim w=3.65u l=3.65u
 XCgm gm vss cap_cmim w=4.6u l=4.6u

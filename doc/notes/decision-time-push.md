@@ -85,7 +85,23 @@ The push lines add 1.47 fF between ckc and each gate, equal on gp and gm within 
 
 The deck's supply energy gives the cost at tt. The comparator supply takes 76 to 86 fJ more a comparator a conversion than before (pairs 0 to 14), and the ckc driver 71 to 80 fJ more a comparator (both with the same ckc load in the deck). On the schematic comparator the buffer's devices add about 20 fJ and the push 17 to 25 fJ, and the ready chain's extra 20 fF of switching wire adds about 29 fJ. A first inverter of half the size (1/0.5 µm) would save 6 fJ. For 16 comparators at 10 MS/s that is about 25 µW (12 µW on ckc), against 3.2 µW of margin on the 120 µW row.
 
-## 5. Open points
+## 5. Mismatch at the top of the span
+
+**Failure.** The mismatch bench at slow (`signoff sim signoff/latif.toml mismatch --corner slow --samples 8 --at fast=1 -j 3`, commit b2ee098, extracted slice) fails at the top of the span on each of the first three seeds. Thresholds that the bisection cannot locate within their one-LSB bracket, and located ones far from nominal, are listed below in mV.
+
+| Seed | Not located | Worst located thresholds |
+|---|---|---|
+| 1 | main 11 and 14, interpolated 11, 13 and 14 | main 15 −23.7, main 12 −21.2, interpolated 12 −16.8 |
+| 2 | main 15, interpolated 14 | interpolated 13 −20.8, main 13 −19.8 |
+| 3 | main 12, 13 and 15, interpolated 12, 13 and 14 | main 14 −29.5, interpolated 11 +10.5 |
+
+Before the change main threshold 15 had a sigma of 4.82 mV on the same 8 seeds, and every threshold was located.
+
+**Cause.** The push lifts every gate by about a quarter of the supply when ckc rises (20 fF against about 55 fF of gate capacitance and pair load). A top comparator's gates then start the decision near 1.3 V with a 1.08 V supply, above the reset level of the pair's drains, so the pair is in triode from the start and gives no gain before the latch, and the mismatch of the tail, the latch and the pair reaches the input almost whole. The nominal pair bench does not show it, because without mismatch both sides are slowed alike.
+
+**Fix.** Not made. The push cannot be linear and the same on every comparator: it has to lift the bottom gates, where the tail leaves saturation, and leave the top ones alone. The decision-time result stands as evidence of the cause of the interpolation slope, but this cell must not be taken as it is, since the 24-seed sigma row at tt is likely to fail the same way (1.03 V plus about 0.3 V against a 1.2 V supply); it was not run.
+
+## 6. Open points
 
 The interpolation row still misses at fast (3.93 mV against 3 mV) and sits just over the 2.5 mV aim at slow (2.63 mV). The two corners pull the push in opposite directions: at fast the bottom pairs need more of it, at slow the top pairs less. A push that grades with the tap level, stronger at the bottom, would serve both, but a MOS push does not grade alike over the corners, and every slice must stay the same. The part of the fast slope that comes from the array should be traced first, on the pair bench with the clock edges and the tail bias of the deck.
 
