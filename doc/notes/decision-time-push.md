@@ -87,7 +87,7 @@ The deck's supply energy gives the cost at tt. The comparator supply takes 76 to
 
 ## 5. Mismatch at the top of the span
 
-**Failure.** The mismatch bench at slow (`signoff sim signoff/latif.toml mismatch --corner slow --samples 8 --at fast=1 -j 3`, commit b2ee098, extracted slice) fails at the top of the span on each of the first three seeds. Thresholds that the bisection cannot locate within their one-LSB bracket, and located ones far from nominal, are listed below in mV.
+**Failure.** The mismatch bench at slow (`signoff sim signoff/latif.toml mismatch --corner slow --samples 8 --at fast=1 -j 3`, commit f0fa7be, extracted slice) fails at the top of the span on each of the first three seeds. Thresholds that the bisection cannot locate within their one-LSB bracket, and located ones far from nominal, are listed below in mV.
 
 | Seed | Not located | Worst located thresholds |
 |---|---|---|
@@ -97,9 +97,9 @@ The deck's supply energy gives the cost at tt. The comparator supply takes 76 to
 
 Before the change main threshold 15 had a sigma of 4.82 mV on the same 8 seeds, and every threshold was located.
 
-**Cause.** The push lifts every gate by about a quarter of the supply when ckc rises (20 fF against about 55 fF of gate capacitance and pair load). A top comparator's gates then start the decision near 1.3 V with a 1.08 V supply, above the reset level of the pair's drains, so the pair is in triode from the start and gives no gain before the latch, and the mismatch of the tail, the latch and the pair reaches the input almost whole. The nominal pair bench does not show it, because without mismatch both sides are slowed alike.
+**Cause.** The push lifts every gate by about a quarter of the supply when ckc rises (20 fF against about 55 fF of gate capacitance and pair load). A top comparator's gates then start the decision near an estimated 1.3 V with a 1.08 V supply (not measured), above the reset level of the pair's drains, so the pair is in triode from the start and gives little gain before the latch, and the mismatch of the tail, the latch and the pair reaches the input almost whole. Without mismatch both sides are slowed alike, which is presumably why the nominal pair bench reads only −2.6 mV there.
 
-**Fix.** Not made. The push cannot be linear and the same on every comparator: it has to lift the bottom gates, where the tail leaves saturation, and leave the top ones alone. The decision-time result stands as evidence of the cause of the interpolation slope, but this cell must not be taken as it is, since the 24-seed sigma row at tt is likely to fail the same way (1.03 V plus about 0.3 V against a 1.2 V supply); it was not run.
+**Fix.** Not made. A linear push that is the same on every comparator lifts the top gates as far as the bottom ones, while only the bottom ones, where the tail leaves saturation, need it. The decision-time result stands as evidence of the cause of the interpolation slope, but this cell must not be taken as it is, since the 24-seed sigma row at tt is likely to fail the same way (1.03 V plus about 0.3 V against a 1.2 V supply); it was not run.
 
 ## 6. Open points
 
