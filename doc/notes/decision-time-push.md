@@ -87,13 +87,16 @@ The deck's supply energy gives the cost at tt. The comparator supply takes 76 to
 
 ## 5. Mismatch at the top of the span
 
-**Failure.** The mismatch bench at slow (`signoff sim signoff/latif.toml mismatch --corner slow --samples 8 --at fast=1 -j 3`, commit f0fa7be, extracted slice) fails at the top of the span on each of the first three seeds. Thresholds that the bisection cannot locate within their one-LSB bracket, and located ones far from nominal, are listed below in mV.
+**Failure.** The mismatch bench at slow (`signoff sim signoff/latif.toml mismatch --corner slow --samples 8 --at fast=1 -j 3`, commit f0fa7be, extracted slice) fails at the top of the span on each of the six seeds that ran (seeds 7 and 8 were stopped unfinished). Thresholds that the bisection cannot locate within their one-LSB bracket, and located ones far from nominal, are listed below in mV.
 
 | Seed | Not located | Worst located thresholds |
 |---|---|---|
 | 1 | main 11 and 14, interpolated 11, 13 and 14 | main 15 −23.7, main 12 −21.2, interpolated 12 −16.8 |
 | 2 | main 15, interpolated 14 | interpolated 13 −20.8, main 13 −19.8 |
 | 3 | main 12, 13 and 15, interpolated 12, 13 and 14 | main 14 −29.5, interpolated 11 +10.5 |
+| 4 | main 14 and 15, interpolated 13 and 14 | main 13 +13.9, main 12 +12.0, interpolated 12 +10.3 |
+| 5 | main 15 | main 14 −26.1, interpolated 13 −15.9, main 12 +15.4 |
+| 6 | none | main 13 −28.6, interpolated 13 −28.6, main 14 −24.2, interpolated 12 −23.9 |
 
 Before the change main threshold 15 had a sigma of 4.82 mV on the same 8 seeds, and every threshold was located.
 
