@@ -57,7 +57,7 @@ The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corn
 
 (9) From `signoff sim signoff/latif.toml characterise --corner C --at fast=1` on commit 7ef2b0b.
 
-(10) From `signoff sim signoff/latif.toml pair --corner C --at fast=1 -j 1` on commit 5fd03ce, with the 20 fF push capacitors and the buffered ready (design note 'Push capacitors and buffered ready'). The power figures are those of commit 7ef2b0b, before the push; the decision-time deck puts the push and the buffer at about 25 uW more at 10 MS/s. With the push the mismatch bench at slow leaves thresholds 11 to 15 unlocated or 17 to 30 mV off on each of the six seeds that ran, so the sigma rows do not hold on this commit.
+(10) From `signoff sim signoff/latif.toml pair --corner C --at fast=1 -j 1` on commit 5fd03ce, with the 20 fF push capacitors and the buffered ready (design note 'Push capacitors and buffered ready'). The power figures are those of commit 7ef2b0b, before the push; the decision-time deck puts the push and the buffer at about 25 uW more at 10 MS/s. With the push the mismatch bench at slow leaves thresholds 11 to 15 unlocated or up to 30 mV off on each of the six seeds that ran, so the sigma rows do not hold on this commit.
 
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each with the row that must catch it. They are listed below.
