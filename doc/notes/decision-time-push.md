@@ -1,6 +1,6 @@
 # Push capacitors and buffered ready
 
-This cell was drawn and run, and then not kept: the converter in the tree still has the comparator without push capacitors and with the unbuffered ready NAND. Section 5 gives the reason. The figures below are from the trial's own branch (commits 6b506d7 to f0fa7be), which are not in the history of the converter that ships.
+This cell was drawn and run, and then not kept: the converter in the tree still has the comparator without push capacitors and with the unbuffered ready NAND. Section 5 gives the reason. The figures below are from the trial's own commits (6b506d7 to f0fa7be), which the history keeps on a branch merged without its changes, so that the trial can be checked out and rerun.
 
 In the trial each gate of the comparator holds a second cap_cmim, 3.65 µm square (20 fF), from the gate to ckc, with its bottom plate (MINUS) on ckc, and the capacitor to vss is cut from 6.3 to 4.6 µm square. When ckc rises the push lifts both gates by the same step, which holds the tail node up at the bottom of the span, where the floating gates used to follow it down until the tail device left saturation. While the gates track, ckc is low, so they settle against the sum of both capacitors (53 fF, 60.5 fF before). The tail stays at 8/1 µm. The ready NAND keeps its two stacks in opposite order and drives only an inverter pair, whose output is rdy. Each inverter has a 2/0.13 µm PMOS and a 1/0.13 µm NMOS, and the buffer is drawn on the inner side of each comparator, next to the time comparator.
 
