@@ -389,7 +389,14 @@ configuration.
        later than comparator 4 at tt and interpolated threshold 0 sits 4
        to 5 mV high; the push that cures it did not fit the power margin.
      - serious
-     - @@DR41
+     - Not fixed. A 20 fF cap_cmim push from ckc onto each gate with the
+       8/1 um tail brought the pair bench to 2.20, 2.63 and 3.93 mV at tt,
+       slow and fast and met slice_interpolation, but it lifts the top
+       comparators' gates above the supply, so the mismatch bench at slow
+       lost thresholds 11 to 15 on four of six seeds, and it costs about
+       25 uW at 10 MS/s. Tails of lower current with the same area were
+       slower and moved pair 14 further at slow. The trial is kept as a
+       design note and a branch merged without its changes.
      - pair bench at every corner on the extracted slice; slice_interpolation;
        power rows; every sigma row.
    * - DR42
@@ -397,7 +404,12 @@ configuration.
        every compare and reset edge, and a finite reference impedance
        would move vt and tap 0 together.
      - serious
-     - @@DR42
+     - vt is fed from vrefn through a 0.25 kOhm rhigh onto 60 pF of
+       cap_cmim (15 ns), which holds the dip at the start of a compare to
+       about 3.4 mV; 30 pF moved the slice's top interpolated threshold by
+       2.6 mV. The capacitor is 0.040 mm2, larger than the eight slices.
+       VREFN falls from 11.77 to 7.74 uW at 10 MS/s. The benches assume a
+       reference source impedance of 20 Ohm.
      - power bench by rail; pair bench; start-up deck.
    * - DR43
      - The sampling instant moves with the level at the slow corner, and
@@ -425,7 +437,11 @@ configuration.
    * - DR46
      - CI took 108 minutes against a limit of 120.
      - serious
-     - @@DR46
+     - Holds in part. The array rig limits its step to 2 ns at 10 MS/s and
+       factors with KLU (about 10% of a conversion, figures within one
+       cell), and the drawn cells' configurations run beside the
+       converter's. The bar of 75 minutes is not reached and stays in the
+       pending list (ci_time).
      - CI time of the closing run.
    * - DR47
      - Parts of the model are not fitted (reset delay, deadline, one
@@ -439,7 +455,11 @@ configuration.
        depends on the common mode, and the tcomp bench timed the latch on
        kit-NAND edges.
      - minor
-     - @@DR48
+     - The tcomp bench now times the drawn time comparator on the readies
+       of an extracted slice (offset 0.70, -0.11 and 0.77 ps at tt, slow and
+       fast, the layout fault caught). The buffered ready NAND (rise 73, 95
+       and 61 ps against 538, 841 and 480 ps) was drawn with the push trial
+       and not kept with it.
      - tcomp bench on StrongArm readies; recorded run of tc against the
        input near interpolated thresholds 0 and 14.
    * - DR49
@@ -501,7 +521,10 @@ configuration.
    * - DR56
      - vt's filter needs a start-up time that an operating point hides.
      - minor
-     - @@DR56
+     - The start-up deck ramps the supplies and references from zero and
+       converts from the first edge: vt is 6.0 mV low at the first compare
+       at tt, at its steady offset from the second, and no main decision
+       was wrong (recorded runs, section 9).
      - start-up deck.
    * - DR57
      - The order of FAST and a change of clock rate is not stated; with
