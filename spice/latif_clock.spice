@@ -19,7 +19,7 @@ Xib1n   d0 clkb vss vss              sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 * node has settled. Long channels keep the delays within 20% of typical over
 * the corners.
 Xt1ap   s1 d0 vdd vdd                sg13_lv_pmos w=0.15u l=0.45u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Xt1an   s1 d0 vss vss                sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xt1an   s1 d0 vss vss                sg13_lv_nmos w=0.15u l=6.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xt1bp   d1 s1 vdd vdd                sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xt1bn   d1 s1 vss vss                sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xt2ap   s2 d1 vdd vdd                sg13_lv_pmos w=0.15u l=0.45u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -46,12 +46,13 @@ Xnrp1   nr1 d1 vdd vdd               sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.
 Xnrp2   ckn d4 nr1 vdd               sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xnrn1   ckn d1 vss vss               sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xnrn2   ckn d4 vss vss               sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xck1p   ckcb ckn vdd vdd             sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-Xck1n   ckcb ckn vss vss             sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=4.08u pd=4.08u
-* ckc carries 16 footers and reset gates, 60 fF of wire and the 32 push
-* capacitors in series with the floating gates, about 1 pF in all.
-Xck2p   ckc ckcb vdd vdd             sg13_lv_pmos w=14u l=0.13u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u
-Xck2n   ckc ckcb vss vss             sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+Xck1p   ckcb ckn vdd vdd             sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xck1n   ckcb ckn vss vss             sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* ckc carries 16 footers and reset gates and 60 fF of wire, about 350 fF.
+* A wider driver speeds the falling ckc, which resets the latches sooner
+* after ckreg rises and eats the encoder's input hold (latch_reset bench).
+Xck2p   ckc ckcb vdd vdd             sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xck2n   ckc ckcb vss vss             sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * con = d3, conb = NOT con
 * con falls with d3 after the sampling edge and rises with d3 after the next

@@ -13,3 +13,5 @@
 | fast | 244 / 228 ps | 81 / 72 ps | 195 / 208 ps | 0.494 ns | 0.494 ns |
 
 Edges are given rising and falling. The push trial copies the comparator with XCpp and XCpm (3.65 um square cap_cmim) from gp and gm to ckc and runs the unchanged clock bench. Without the push the least gap is con to ckc, which the faster ckc shortens from 0.596 to 0.504 ns at tt, and with it the least gap is ph1 to ph1e, which ckc does not touch. The power of the clock and the S/H switch drivers at 10 MS/s and tt rises from 14.43 uW (old driver) to 15.14 uW with the present comparator. With the push it is 25.7 uW, so the push costs about 10.5 uW on ckc, which belongs to the comparator's budget.
+
+**Superseded.** The push was not kept ('Push capacitors and buffered ready'), and the wide driver made the latches reset so soon after ckreg that the encoder's input hold failed at fast, -40 C. The driver is back at 4/2 um (design note 'Encoder input hold after the ckc driver was widened').
