@@ -132,7 +132,7 @@ decision-cm decision-slice: | $(SWEEP_LOGS)
 
 # Power by block and by supply at tt in both modes, on the extracted cells
 power-split: build | $(SWEEP_LOGS)
-	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1 \
+	set -o pipefail; signoff sim -j $(SWEEP_JOBS) --out $(SWEEP_LOGS)/power_split sweeps/latif_power.toml power_split --corner tt \
 	    2>&1 | tee $(SWEEP_LOGS)/power_split.log
 
 # tc against the input in 0.2 mV steps around interpolated thresholds 0 and

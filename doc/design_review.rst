@@ -421,8 +421,8 @@ configuration.
        to 0.65 V at slow; four attempts on the switches are in the design
        note on the sampling instant and the row stays open. Model half:
        listed in the pending list (model_vin).
-     - aperture deck at every corner: spread 0.34, 2.03 and 0.11 ns at tt,
-       slow and fast (session runs of commit b53cc47).
+     - aperture deck at every corner: spread 0.34, 2.02 and 0.11 ns at tt,
+       slow and fast (CI run of commit 80897eb).
    * - DR44
      - model_agreement compares the model on the array's inputs, while the
        pair bench refers its thresholds to VIN.
@@ -437,11 +437,14 @@ configuration.
    * - DR46
      - CI took 108 minutes against a limit of 120.
      - serious
-     - Holds in part. The array rig limits its step to 2 ns at 10 MS/s and
+     - Holds. The array rig limits its step to 2 ns at 10 MS/s and
        factors with KLU (about 10% of a conversion, figures within one
        cell), and the drawn cells' configurations run beside the
-       converter's. The bar of 75 minutes is not reached and stays in the
-       pending list (ci_time).
+       converter's, but the CI run of commit 80897eb took 7385 s, over the
+       120-minute limit, on 48811 CPU seconds of benches. The project's
+       rows were then ordered so that the long benches start first
+       (commit 9a308e4, not run through CI). The 75-minute bar stays in
+       the pending list (ci_time).
      - CI time of the closing run.
    * - DR47
      - Parts of the model are not fitted (reset delay, deadline, one
@@ -466,7 +469,8 @@ configuration.
      - README and datasheet figures from runs outside CI, and one quantity
        given two values.
      - minor
-     - The README table and the datasheet quote the closing CI run.
+     - The README table and the datasheet quote the CI run of commit
+       80897eb, and name the session runs where a figure comes from one.
      - closing note.
    * - DR50
      - An NMOS push with its gate on ckc grades with the tap level but not
@@ -575,11 +579,13 @@ end of the fit.
 The tail device's gate is tied to vt, and a 4/0.13 um footer on ckc starts
 the tail current (DR13). The input pair is 16/0.5 um and the latch NMOS
 4/0.4 um, grown by width (DR23). Every sigma row is met at 24 seeds at tt in
-the final CI run (worst main 3.49 mV, worst interpolated 2.78 mV, extracted
-slice); on the 8 seeds at slow main threshold 15 reaches 4.82 mV.
+the CI run of commit 80897eb (worst main 3.64 mV, worst interpolated 2.68 mV,
+extracted slice); on the 8 seeds at slow and fast main threshold 15 reaches
+5.13 and 4.01 mV (4.82 and 3.91 mV in the CI run of commit d707389).
 
-The interpolated thresholds still run from +5.1 to +5.8 mV at the bottom
-pairs to -1.4 to -2.9 mV at pair 14 (pair bench at tt, slow and fast), a
+The interpolated thresholds still run from +4.7 to +5.8 mV at the bottom
+pairs to -1.6 to -3.0 mV at pair 13 (pair bench at tt, slow and fast, CI run
+of commit 80897eb), a
 smooth slope that the switch size and the rejoin no longer change much. The
 model's characterisation traces it to the common-mode dependence of the
 decision time of DR21 (DR34): at tt comparator 0 decides 0.13 ns later than

@@ -11,54 +11,44 @@ FAST ─────────────────────────
 
 ## 1. Results
 
-The converter reworks the input path (0.75/0.4 um isolation NMOS, gates that rejoin after the reset, 1.3 pF hold capacitor) and the comparator tail (gate on vt, clocked footer, wider pair and latch), and draws latif_tcomp and latif_slice. Every bench of the main configuration simulates the extracted tcomp and slice and the schematic of the other blocks, with junction areas and estimated wire loads. The real-number model (model/latif_model.sv) takes its parameters from each bench's own characterisation of the transistors at the same corner and converts the long records.
+The converter reworks the input path (0.75/0.4 um isolation NMOS, gates that rejoin after the reset, 1.3 pF hold capacitor) and the comparator tail (gate on vt, clocked footer, wider pair and latch), feeds vt from VREFN through a 60 pF filter, and draws latif_tcomp and latif_slice. Every bench of the main configuration simulates the extracted tcomp and slice and the schematic of the other blocks, with junction areas and estimated wire loads. The real-number model (model/latif_model.sv) takes its parameters from each bench's own characterisation of the transistors at the same corner and converts the long records.
 
-The figures below come from runs of `signoff sim signoff/latif.toml BENCH --corner C` (with `--at fast=F` for the sample and pair benches) on the commits named, on the extracted slice ("the session runs"), and from the CI run of commit d707389 where a note says so. They are in fast mode unless a mode is given. The final CI run of this cut prints every row again, with the model rows on 8 seeds a corner.
+Unless a note names another run, the figures below are from the CI run of commit 80897eb (2026-12-24, `.ci/run` on a clean clone, exit 0 in 7385 s on 8 cores; SIGNOFF OPEN on latif and latif_slice with every failure in signoff/pending, SIGNOFF PASS on latif_tcomp), in fast mode unless a mode is given. That run took longer than CI's 120-minute limit (signoff/pending, ci_time). The one commit after it that touches CI (9a308e4) reorders the project's rows and changes no circuit, bench or limit; it was not run through CI.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert, code error over the staircase, both modes (1) | 1 LSB | 0 | 0 | 0 | met |
-| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred (7) | 3 mV | 5.01 | 5.14 | 5.69 | open |
-| model_agreement, model against transistors, worst of 15 interpolated thresholds (7) | 2 mV | 1.19 | 1.89 | 1.61 | met |
-| model_sndr and model_sndr_stretch, worst seed of 2, 4096-sample sine at 4.998 MHz (8) | 27 dB (stretch 29 dB) | 30.10 | 30.08 | 29.58 | met |
-| model_dnl_stretch, worst seed of 2 (8) | 0.5 LSB | 0.41 | 0.44 | 0.42 | met (stretch) |
-| model_sample_tau, sampler time constant fitted for the model (9) | 6.5 ns | 0.34 | 0.62 | 0.55 | met (own row) |
-| sigma of main and interpolated thresholds, 24 seeds (1) | 4 mV | 3.49 and 2.78 | | | met |
-| convert_jump and convert_jump_1msps, wrong codes after full-scale jumps | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met (own rows) |
-| sample_gate, gates of comparators 0 and 15 after full-scale steps, worst of both modes | 0.5 mV | 0.164 | 0.786 | 0.087 | open at slow, 10 MS/s (own row) |
-| sample_pedestal, pedestal at the gate, worst of both modes (3) | 0.5 mV | 0.398 | 0.486 | 0.474 | met (own row) |
-| clock_order, least gap between ordered clock edges (10) | 0.3 ns | 0.504 | 0.516 | 0.494 | met (own row) |
-| resolve, extracted slice (1) | 40 ns | | 8.79 | | met |
-| power_1msps, power_10msps (10) | 15 and 120 uW | 11.59 and 112.88 | | | met |
-| tcomp_offset, extracted time comparator on the readies of an extracted slice (latif_tcomp configuration) (4) | 1 ps | 0.695 | -0.11 | 0.768 | met |
-| slice_interpolation, extracted slice alone (latif_slice configuration) (2) | 3 mV | 2.78 | 4.53 | -2.91 | open at slow |
-| encoder_bench, failures of the encoder bench around the model (5) | 0 | 0 | | | met (no corners) |
-| encoder_reset, unknown outputs of the RTL and the gate netlist after reset (5) | 0 | 0 | | | met (no corners) |
-| encoder_routed, router violations of the ORFS flow (6) | 0 | 0 | | | met |
-| encoder_setup_slow and encoder_setup_fast, setup slack with a 5% derate (6) | 0 ns | | 7.428 | 8.948 | met |
-| encoder_hold_slow and encoder_hold_fast, hold slack with a 5% derate (6) | 0 ns | | 0.661 | 0.277 | met |
-| encoder_input_hold, ckreg to the first fall of th or tc, at -40 and 85 C (doc/runs.md, section 7) | 1.2 ns | 1.708 | 2.680 | 1.210 | met (own row) |
+| convert, code error over the staircase, both modes | 1 LSB | 0 | 0 | 0 | met |
+| interpolation, worst interpolated threshold from its tap midpoint, VIN-referred, extracted slice (pair) | 3 mV | 4.71 (1) | 4.79 (0) | 5.81 (1) | open |
+| the same on the schematic slice (1) | 3 mV | 4.07 (1) | 4.08 (0) | 5.50 (1) | open |
+| model_agreement, model against transistors, worst of 15 interpolated thresholds | 2 mV | 1.37 | 2.25 | 1.51 | open at slow |
+| model_sndr and model_sndr_stretch, worst of 8 seeds, 4096-sample sine at 4.998 MHz | 27 dB (stretch 29 dB) | 29.92 | 29.92 | 29.45 | met |
+| model_dnl_stretch, worst of 8 seeds | 0.5 LSB | 0.51 | 0.58 | 0.51 | missed (stretch row, printed only) |
+| model_sample_tau, sampler time constant fitted for the model | 6.5 ns | 0.34 | 0.63 | 0.55 | met (own row) |
+| sigma of main and interpolated thresholds, worst of each, 24 seeds at tt (2) | 4 mV | 3.64 and 2.68 | | | met |
+| the same on the 8 seeds that the model rows draw (2) | 4 mV | | 5.13 and 3.49 | 4.01 and 3.15 | recorded; listed (sigma_slow_fast) |
+| convert_jump and convert_jump_1msps, wrong codes after full-scale jumps | 0 | 0 and 0 | 0 | 0 | met (own rows) |
+| sample_gate, gates of comparators 0 and 15 after full-scale steps, worst of both modes | 0.5 mV | 0.164 | 0.785 | 0.087 | open at slow, 10 MS/s (own row) |
+| sample_pedestal, pedestal at the gate, worst of both modes | 0.5 mV | 0.400 | 0.487 | 0.481 | met (own row) |
+| sampling_instant, spread of the effective sampling instant over 0.55 to 1.05 V | 0.5 ns | 0.338 | 2.024 | 0.105 | open at slow (own row) |
+| clock_order, least gap between ordered clock edges | 0.3 ns | 0.521 | 0.553 | 0.494 | met (own row) |
+| resolve | 40 ns | | 8.92 | | met |
+| power_1msps, power_10msps | 15 and 120 uW | 11.50 and 111.95 | | | met |
+| tcomp_offset, extracted time comparator on the readies of an extracted slice (latif_tcomp configuration) | 1 ps | 0.695 | -0.110 | 0.768 | met |
+| slice_interpolation, extracted slice alone, signed worst of positions 0 and 7 (latif_slice configuration) | 3 mV | +2.78 | +4.53 | -2.91 | open at slow |
+| encoder_bench, failures of the encoder bench around the model | 0 | 0 | | | met (no corners) |
+| encoder_reset, unknown outputs of the RTL and the gate netlist after reset | 0 | 0 | | | met (no corners) |
+| encoder_routed, router violations of the ORFS flow | 0 | 0 | | | met |
+| encoder_setup_slow and encoder_setup_fast, setup slack with a 5% derate (3) | 0 ns | | 7.428 | 8.948 | met |
+| encoder_hold_slow and encoder_hold_fast, hold slack with a 5% derate (3) | 0 ns | | 0.661 | 0.277 | met |
+| encoder_input_hold, ckreg to the first fall of th or tc, worst of -40 and 85 C | 1.2 ns | 1.923 | 3.007 | 1.373 | met (own row) |
 
-(1) From the CI run of commit d707389 (`.ci/run` on a clean clone, 4484 s, SIGNOFF OPEN on latif with every failure in signoff/pending). The sigma figures are the worst of the 16 main (main threshold 15) and of the 15 interpolated thresholds (5), the sample standard deviation over the 24 seeds' figures at tt, read from each seed's log; every threshold was located on every seed. The same run gave 0 LSB for convert at every corner in both modes, the same interpolation figures within 0.15 mV (5.05, 5.21 and 5.70 mV), the same power and the sample figures of note (3), and no resolve output at a wrong level.
+The pair of the worst interpolated threshold is given in brackets. The power at 10 MS/s splits into 89.87 uW from VDD, 14.35 uW from VREFP and 7.74 uW from VREFN, and at 1 MS/s into 9.12, 1.31 and 1.06 uW.
 
-(2) From `signoff sim signoff/latif_slice.toml slice --corner C` on commit 0deee86, with vt on its share of the 60 pF filter, signed figures of the worst of slice positions 0 and 7 (the fault run of the configuration was not made on this commit).
+(1) From `signoff sim signoff/latif.toml pair --corner C --schematic --at fast=1 -j 1` on commit e169364, whose ckc driver was then 14/7 um (the CI commit has 4/2 um; design note 'Encoder input hold after the ckc driver was widened'). The schematic slice carries estimated wire loads in place of the extracted ones.
 
-(3) From the sample bench on commit 3b2ca02 and again in the CI run of commit d707389, after the NMOS hold-side dummy was refitted for the rejoin after the reset (0.533 mV at slow at 1 MS/s before). The fit leaves 14 and 26 uV of room at its two ends (slow, 1 MS/s, 0.55 V and fast, 10 MS/s, 0.80 V).
+(2) The sample standard deviation over the seeds' figures, read from each seed's log of the mismatch bench in the CI run; every threshold was located on every seed. The worst main threshold is 15 at every corner; the worst interpolated one is 10 at tt, 14 at slow and 6 at fast.
 
-(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 0deee86, SIGNOFF PASS, with its planted layout fault caught (4.555, 6.955 and 3.141 ps at tt, slow and fast).
-
-(5) From `signoff sim -j 1 signoff/latif.toml encoder_bench encoder_reset --corner tt`, on the model. Both benches run in Icarus and have no corners. The encoder bench made 17502 checks over the model's typical parameters and two mismatch draws, and the reset test 1664 checks over the RTL and the gate netlist.
-
-(6) From `signoff sim signoff/latif.toml encoder_flow` on commit a93d42f. The bench runs once, and its slow and fast columns are the kit's Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) timed one at a time.
-
-(7) From the pair bench on commit 7ef2b0b, 63 conversions a corner. The model runs on the parameters that the same run fitted (datasheet, section 4.5).
-
-(8) From `signoff sim signoff/latif.toml mismatch --corner C --samples 2` on commit 7ef2b0b. Both seeds located all 31 thresholds at every corner. The rows take the worst of 8 seeds in CI.
-
-(9) From `signoff sim signoff/latif.toml characterise --corner C --at fast=1` on commit 7ef2b0b.
-
-(10) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C`, extracted slice for power. The 10 MS/s figure is from commit 0deee86 (60 pF tail bias filter, wider ckc driver), where VDD, VREFP and VREFN give 90.79, 14.35 and 7.74 uW. The 1 MS/s figure (VDD 9.21, VREFP 1.31, VREFN 1.06 uW) and the clock figures are from commit 6c19ecf, which differs only by a 30 pF filter; its 10 MS/s run gave 112.88 uW as well.
-
+(3) The flow times the encoder at the kit's Liberty corners (1.08 V, 125 C and 1.32 V, -40 C), one at a time, in one run that stands for all corners.
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each with the row that must catch it. They are listed below.
 
@@ -70,25 +60,26 @@ The planted faults are patches in tests/faults/ that `signoff run` applies to a 
 | rhi_beside_qb, an extra rhi track beside qb | latif_tcomp layout | tcomp_offset (latif_tcomp configuration) |
 | rdyb_along_b, rdyb carried along comparator b | latif_slice layout | slice_interpolation (latif_slice configuration), listed in signoff/pending because that row fails without it |
 
-The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.4 to -2.9 mV at pair 14; the design notes on the isolation switch and on the rejoin after the reset list the runs.
+The rejoin after the reset took the taps' residue of the reset kick out of the ladder: the taps sit within 1.8 mV of nominal when con falls at every corner (pair bench, CI run of commit 80897eb), against up to 12.8 mV at slow with the early rejoin, and the jump bench at slow went from 22 wrong codes to none. The interpolated thresholds still slope from about +5 mV at the bottom pairs to -1.6 to -3.0 mV at pair 13; the design notes on the isolation switch, the rejoin after the reset and the push trial list the runs.
 
-The benches cost the following CPU time. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason). The array rig of the command benches factors with KLU and limits its step to 2 ns at 10 MS/s, which saves about 17% of a conversion (`doc/notes/bench-cost.md`). CPU seconds on the shared machine move with its load by about as much.
+The benches cost the following CPU time in the CI run of commit 80897eb, with all 8 cores busy. ngspice ran single-threaded with reltol=1e-3, trtol=0.5 and gear integration (`doc/notes/simulator-tolerance.md` gives the reason). The array rig of the command benches factors with KLU and limits its step to 2 ns at 10 MS/s (`doc/notes/bench-cost.md`). CPU seconds on the shared machine move with its load by 10 to 20%: the sample bench at tt took 213 s alone against 222 to 268 s in the CI run.
 
-| Bench | Conversions a run | CPU seconds a run | Source |
-|---|---|---|---|
-| pair | 63 (43 on latif_array, 20 on latif_core) | 1106 to 1271 | commit a8bc8da, three corners |
-| characterise | 25 | 402 to 466 | commit 7ef2b0b, three corners |
-| resolve | | 533 | CI run of d707389, slow |
-| mismatch | 34 (30 on latif_array, 4 on latif_core) | 552 to 663 | commit a8bc8da, one seed at each corner |
-| convert | | 850 to 1005 | CI run of 6499a96 |
-| jump | | 685 to 793 | CI run of 6499a96 |
-| power | | about 590 | CI run of 6499a96 |
-| sample | | 214 to 255 | CI run of 6499a96 |
-| clock | | 74 to 93 | CI run of 6499a96 |
-| latch_reset | 2 | 45 | commit a93d42f, six runs (three corners at -40 and 85 C) |
-| encoder_flow | | about 70 on two cores (54 s) | commit a93d42f, one run |
+| Bench | Runs | Conversions a run | CPU seconds a run | CPU seconds in all |
+|---|---|---|---|---|
+| mismatch | 40 (24 seeds at tt, 8 at slow and fast) | 34 | 642 to 781 | 28470 |
+| convert | 6 | | 1081 to 1260 | 6928 |
+| pair | 3 | 63 | 1348 to 1438 | 4146 |
+| jump | 4 | | 750 to 861 | 3174 |
+| sample | 6 | | 222 to 268 | 1484 |
+| power | 2 | | 675 to 710 | 1386 |
+| characterise | 3 | 25 | 425 to 475 | 1354 |
+| resolve | 1 | | 828 | 828 |
+| aperture | 3 | | 246 to 271 | 771 |
+| clock | 3 | | 78 to 105 | 271 |
+| latch_reset | 6 | 2 | about 45 (a93d42f) | |
+| encoder_bench, encoder_reset, encoder_flow | 1 each | | not printed | |
 
-The CI run of commit d707389 took 4484 s on 8 cores, against the 60 minutes planned, before the model's characterisation was added to the pair and mismatch benches and the characterise bench to CI. In it the pair bench took 781 to 938 CPU seconds a corner, the mismatch bench 485 to 544 s a seed and resolve 533 s.
+The benches took 48811 CPU seconds in all, 102 minutes of 8 cores; the spec rows of the converter's configuration took 6612 s of the run and its three planted faults 692 s. The run of commit e169364 took 6716 s.
 
 ## 2. Use
 

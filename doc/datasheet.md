@@ -60,12 +60,12 @@ The detailed router left no violation. The routed encoder holds 185 cells (5 reg
 
 ### 3.2 Modes
 
-FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the power bench on the circuits of commit 6c19ecf (section 4, note (7)).
+FAST selects the conversion rate. The clock phases follow CLK in both modes, so FAST changes only the ladder's current and with it the power. The table gives the two modes at tt, with the power from the power bench in the CI run of commit 80897eb (section 4, note (6)).
 
 | FAST | Rate | Ladder | Ladder current | Supply and reference power |
 |---|---|---|---|---|
-| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.59 uW |
-| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 112.88 uW |
+| low | 1 MS/s | main ladder, 400 kOhm | 1.25 uA | 11.50 uW |
+| high | 10 MS/s | main and parallel ladders in parallel, 36.4 kOhm | 13.75 uA | 111.95 uW |
 
 The parallel ladder lowers the tap impedance tenfold, so that the taps recover from the comparators' kicks within the shorter period. The first code sampled after FAST changes is not guaranteed, although in the FAST toggle run (doc/runs.md, sections 3 and 5.2) every code was right, the first after each change included.
 
@@ -73,41 +73,40 @@ The parallel ladder lowers the tap impedance tenfold, so that the taps recover f
 
 The figures below come from ngspice, with junction areas on every device, except those of the real-number model in section 4.5. latif_tcomp and latif_slice are simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. Each figure names its run.
 
-The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a note names another run, the figure is from `signoff sim signoff/latif.toml BENCH --corner C` on commit 98f9819 (2026-12-23), in fast mode.
+The table lists the characteristics at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C), with VREFN = 0.55 V and VREFP = 1.05 V. Unless a note names another run, the figure is from the CI run of commit 80897eb (2026-12-24, `.ci/run` on a clean clone), in fast mode.
 
 | Parameter | Condition | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Code error, 32-step staircase at code centres (1) | 1 MS/s and 10 MS/s | 0 | 0 | 0 | LSB |
-| Wrong codes after full-scale jumps | 1 MS/s and 10 MS/s | 0 | 0 | 0 | |
-| Worst interpolated threshold from tap midpoint, VIN-referred (2) | 10 MS/s | 5.01 | 5.14 | 5.69 | mV |
-| Worst interpolated threshold from tap midpoint, on the array's inputs (2) | 10 MS/s | 4.63 | 4.97 | 4.75 | mV |
-| Taps from nominal when con falls (2) | 10 MS/s | -0.74 to +1.35 | +0.24 to +1.22 | -1.78 to +1.46 | mV |
-| Last th or tc valid after CLK falls, 1 mV from threshold (1) | 10 MS/s | | 8.79 | | ns |
-| Supply and reference power (7) | 1 MS/s | 11.59 | | | uW |
-| Supply and reference power (7) | 10 MS/s | 112.88 | | | uW |
-| Main threshold sigma, worst of 16, 24 seeds (1) | 10 MS/s | 3.49 | | | mV |
-| Interpolated threshold sigma, worst of 15, 24 seeds (1) | 10 MS/s | 2.78 | | | mV |
-| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (6) | worst of both modes | 0.398 | 0.486 | 0.474 | mV |
-| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.786 | 0.087 | mV |
-| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.028 | mV |
-| Comparator 0 decision on its threshold, from ckc rise (3) | 10 MS/s | 2.39 | 4.68 | 1.95 | ns |
-| Least gap between ordered clock edges (7) | both rates | 0.504 | 0.516 | 0.494 | ns |
-| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.695 | -0.11 | 0.768 | ps |
-| Interpolated threshold of the slice alone, worst of positions 0 and 7 (5) | extracted | 2.91 | 4.41 | -2.72 | mV |
+| Code error, 32-step staircase at code centres | 1 MS/s and 10 MS/s | 0 | 0 | 0 | LSB |
+| Wrong codes after full-scale jumps | 10 MS/s (and 1 MS/s at tt) | 0 | 0 | 0 | |
+| Worst interpolated threshold from tap midpoint, VIN-referred (1) | 10 MS/s | 4.71 | 4.79 | 5.81 | mV |
+| Worst interpolated threshold from tap midpoint, VIN-referred, schematic slice (1) | 10 MS/s | 4.07 | 4.08 | 5.50 | mV |
+| Taps from nominal when con falls (1) | 10 MS/s | -0.67 to +1.36 | +0.30 to +1.22 | -1.75 to +1.46 | mV |
+| Last th or tc valid after CLK falls, 1 mV from threshold | 10 MS/s | | 8.92 | | ns |
+| Supply and reference power (6) | 1 MS/s | 11.50 | | | uW |
+| Supply and reference power (6) | 10 MS/s | 111.95 | | | uW |
+| Main threshold sigma, worst of 16 (2) | 10 MS/s | 3.64 | 5.13 | 4.01 | mV |
+| Interpolated threshold sigma, worst of 15 (2) | 10 MS/s | 2.68 | 3.49 | 3.15 | mV |
+| S/H pedestal at the gate of comparator 0, worst of 0.55, 0.80 and 1.05 V (3) | worst of both modes | 0.400 | 0.487 | 0.481 | mV |
+| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 10 MS/s | 0.164 | 0.785 | 0.087 | mV |
+| Gate of comparator 0 or 15 from its settled value, after full-scale steps up and down (3) | 1 MS/s | 0.069 | 0.182 | 0.027 | mV |
+| Spread of the effective sampling instant over 0.55 to 1.05 V (section 4.2) | 10 MS/s | 0.338 | 2.024 | 0.105 | ns |
+| Least gap between ordered clock edges | both rates | 0.521 | 0.553 | 0.494 | ns |
+| First change of th or tc after ckreg rises, worst of -40 and 85 C | 10 MS/s | 1.923 | 3.007 | 1.373 | ns |
+| Time comparator offset, ready skew at which tc changes (4) | extracted | 0.695 | -0.110 | 0.768 | ps |
+| Interpolated threshold of the slice alone, signed worst of positions 0 and 7 (5) | extracted | +2.78 | +4.53 | -2.91 | mV |
 
-(1) From the final CI run (`.ci/run` on a clean clone of commit d707389). The resolve run left every output at the level that its input asks for. The sigma is the sample standard deviation over the 24 seeds' figures of the mismatch bench at tt, on the extracted slice. The 8 seeds that the same run drew at slow and fast gave a worst main sigma of 4.82 mV at slow and 3.91 mV at fast (main threshold 15, the top comparator) and a worst interpolated sigma of 2.78 and 3.13 mV.
+(1) Pair bench, 63 conversions a corner (43 on latif_array, 20 on latif_core). Each interpolated threshold is referred to the midpoint of its two taps as read when con falls. The worst threshold is pair 0 or 1 at every corner, and the errors fall smoothly to -1.6 to -3.0 mV at pair 13 (figure 2 of section 4.5). The schematic figures are from `signoff sim signoff/latif.toml pair --corner C --schematic --at fast=1` on commit e169364, whose ckc driver was 14/7 um where the CI commit has 4/2 um.
 
-(2) Pair bench, `signoff sim signoff/latif.toml pair --corner C --at fast=1` on commit 7ef2b0b, 63 conversions a corner (45 on latif_array, 18 on latif_core), except the taps, which are from commit 98f9819. Each interpolated threshold is referred to the midpoint of its two taps as read when con falls. The worst threshold is pair 0 or 1 at every corner, and the errors fall smoothly to -1.4 to -3.0 mV at pairs 13 and 14 (figure 2 of section 4.5).
+(2) The sample standard deviation of the mismatch bench's figures over 24 seeds at tt and over the 8 seeds that the model rows draw at slow and fast, on the extracted slice. Every threshold was located on every seed. The worst main threshold is 15, the top comparator, at every corner; at slow and fast it is over the 4 mV of the sigma rows, which are judged at tt (design note 'Mismatch grows toward the top of the span').
 
-(3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase.
+(3) Sample bench on latif_core with the ladder, `--at fast=0` and `--at fast=1`. The gates are read just before con falls, and VIN steps 3 ns after the CLK rise that starts the track phase. The worst pedestals are at slow, 1 MS/s (0.487 mV) and at fast, 10 MS/s (0.481 mV).
 
-(4) From `signoff run signoff/latif_tcomp.toml -j 1` on commit 0deee86, on the extracted layout, driven by the readies of the two comparators of an extracted slice, each 1 LSB from its tap on one level, with the array's ready loads and one encoder input on tc. The skew is read where each ready crosses half the supply.
+(4) From the latif_tcomp configuration of the same CI run (SIGNOFF PASS, with its planted layout fault caught), on the extracted layout, driven by the readies of the two comparators of an extracted slice, each 1 LSB from its tap on one level, with the array's ready loads and one encoder input on tc. The skew is read where each ready crosses half the supply.
 
-(5) From `signoff run signoff/latif_slice.toml` on commit 491ab95, with the taps behind 10 kOhm and 37.5 fF and the inputs behind 1 kOhm and 0.2 pF.
+(5) From the latif_slice configuration of the same CI run, with the taps behind 10 kOhm and 37.5 fF, the inputs behind 1 kOhm and 0.2 pF, and vt on its share of the 60 pF filter.
 
-(6) Sample bench as in note (3), on commit 3b2ca02, after the NMOS hold-side dummy was refitted to 7.59 um. The worst points are at slow, 1 MS/s, 0.55 V (-0.486 mV) and at fast, 10 MS/s, 0.80 V (+0.474 mV).
-
-(7) From `signoff sim signoff/latif.toml power --corner tt --at fast=F` and `clock --corner C` on the circuits of commit 6c19ecf, with a 30 pF tail bias filter and the wider ckc driver. The 60 pF filter of commit 0deee86 gave the same 112.88 uW at 10 MS/s. The split by block is in section 4.7.
+(6) Power bench, `power --corner tt --at fast=F`: VDD 89.87, VREFP 14.35 and VREFN 7.74 uW at 10 MS/s, and 9.12, 1.31 and 1.06 uW at 1 MS/s. The split by block is in section 4.7.
 
 ### 4.1 Kickback
 
@@ -127,7 +126,15 @@ The isolation switches move gp and gm by different amounts when con falls, becau
 
 ### 4.2 Sampling instant
 
-The held value follows the pin at the fall of ph1e. With ramps of 2 mV/ns at the input, the effective sampling instant lies within 0.12 ns of that edge at tt and fast for inputs of 0.65, 0.80 and 0.95 V. At the slow corner it moves from 1.35 ns before the edge at 0.65 V to 0.12 ns after it at 0.95 V, because the top-plate switch is weakest near 0.65 V there.
+The held value should follow the pin at the fall of ph1e, the bottom-plate edge. The aperture deck (benches/aperture.sp, row sampling_instant) drives latif_core through 1 kOhm and 2 pF with ramps of +4 and -4 mV/ns that pass each level at a sampling edge, and reads the gate of comparator 0 just before the isolation switches open; half the difference of the two ramps' errors, divided by the slope, is the effective sampling instant from the fall of ph1e. The table gives it from the CI run of commit 80897eb, in fast mode.
+
+| Corner | 0.55 V | 0.65 V | 0.80 V | 0.95 V | 1.05 V | Spread | Unit |
+|---|---|---|---|---|---|---|---|
+| tt | -0.031 | -0.088 | -0.055 | +0.144 | +0.250 | 0.338 | ns |
+| slow | -1.615 | -1.694 | -0.221 | +0.195 | +0.330 | 2.024 | ns |
+| fast | +0.111 | +0.096 | +0.105 | +0.151 | +0.201 | 0.105 | ns |
+
+At the slow corner the instant moves by 2.02 ns over the span, against the project's own limit of 0.5 ns (0.25 LSB at the steepest point of a full-scale 5 MHz sine), and the row is open. The comparator gates, whose capacitors return to vss rather than to the bottom plate, hold the sample as much as C_H, so the instant is set by the fall of ph1 and the lag through the top-plate and isolation switches, which are weak near 0.55 to 0.65 V at slow (design note 'Sampling instant over the span', with four attempts).
 
 ### 4.3 Encoder
 

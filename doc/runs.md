@@ -199,6 +199,14 @@ The times after the ckreg rise are given below. The outputs that fell were 17 at
 
 At the slow and fast corners of the specification (slow at -40 C, fast at 85 C) the first change comes 2.680 and 1.548 ns after ckreg. The fast Liberty corner of the kit is at -40 C, however, so the minimum input delay of therm and tc in the encoder's SDC is 1.2 ns, the ff figure at -40 C rounded down. One SDC serves both Liberty corners, and the shortest time is the harder hold case. The row encoder_input_hold of signoff/latif.toml holds first_change_ns to at least 1.2 ns at every corner at both temperatures, so this deck also runs in CI.
 
+The CI run of commit e169364 failed that row: with the ckc driver widened to 14/7 um for the push trial, th and tc first changed 1.0046 ns after ckreg at fast, -40 C. The driver is back at 4/2 um and tap 1 of latif_clock delays ckc by a 6.5 um pull-down (design note 'Encoder input hold after the ckc driver was widened'). The CI run of commit 80897eb gives the first change below, in ns after the ckreg rise.
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 1.923 | 2.413 |
+| slow | 3.007 | 3.577 |
+| fast | 1.373 | 1.813 |
+
 ## 8. Decision time against tap level
 
 The deck benches/decision_cm.sp times four schematic comparators around an interpolated threshold, on the schematic cell and on copies with the couplings of the extracted comparator, at the three sign-off corners. It runs from `make decision-cm`, about 25 s a corner. Its trials of the tail, the pair, the footer and push capacitors from each gate to ckc, the table of predicted thresholds and the cost of the best change are in the design note on decision time against common mode. No trial was adopted, because the best one costs 13.4 uW at 10 MS/s against 3.2 uW of power margin.
