@@ -204,6 +204,8 @@ The pair bench compares the model with the transistors on the 15 interpolated th
 | Interpolated threshold 0 on the array's inputs, model | | 5.54 | 6.86 | 4.80 | mV |
 | CPU time of the bench, 63 conversions | | 1235 | 1454 | 1084 | s |
 
+The CI run of commit 80897eb, with the end dummies on vdd, the 60 pF tail-bias filter and the present clock, gives an agreement of 1.37, 2.25 and 1.51 mV at tt, slow and fast, over the 2 mV limit at slow (signoff/pending), with interpolated threshold 0 at +4.31, +4.79 and +4.84 mV VIN-referred on the transistors. The figures and plots above were not redrawn from it.
+
 ![Figure 2. Interpolated thresholds from their tap midpoints, transistors and model](figures/threshold_errors.png)
 
 The model agrees best in the middle of the span. At the bottom pairs the fits' curvature at small differences sets the figure, which is largest at slow, where tau is longest.
@@ -215,6 +217,8 @@ The mismatch bench locates all 31 thresholds of each seed on latif_array, maps t
 | SNDR, worst seed | 27 (stretch 29) | 30.10 | 30.08 | 29.58 | dB |
 | DNL, worst seed | stretch 0.5 | 0.41 | 0.44 | 0.42 | LSB |
 | CPU time of the bench, 34 conversions | | 631 to 642 | 612 to 622 | 544 to 552 | s |
+
+The CI run of commit 80897eb drew 8 seeds a corner: the worst SNDR is 29.92, 29.92 and 29.45 dB and the worst DNL 0.51, 0.58 and 0.51 LSB at tt, slow and fast, so model_sndr and model_sndr_stretch are met and the stretch row model_dnl_stretch is missed, on 4 of the 24 seeds.
 
 ![Figure 3. Model spectrum of the worst seed, fast corner](figures/spectrum.png)
 
@@ -236,26 +240,26 @@ The eight slices and seven seam time comparators take 0.030 mm2 before the ladde
 
 ### 4.7 Power by block
 
-The power split is from `make power-split` (benches/power_split.sp, the power bench with a VDD for every block) on the circuits of commit 6c19ecf at tt, with the extracted slice and time comparator, recorded in doc/runs.md (section 11). Its totals equal the power bench's. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them.
+The power split is from `make power-split` (benches/power_split.sp, the power bench with a VDD for every block) on the circuits of commit 80897eb at tt, with the extracted slice and time comparator, recorded in doc/runs.md (section 11). Its totals equal the power bench's of the CI run. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them.
 
 | Block | 1 MS/s | 10 MS/s | Unit |
 |---|---|---|---|
-| Sample-and-hold | 0.066 | 0.653 | uW |
-| Ladders | 2.375 | 22.078 | uW |
-| Comparators, ready NANDs and time comparators | 5.926 | 58.219 | uW |
-| Clock buffers and switch drivers | 2.155 | 21.443 | uW |
-| Encoder | 1.067 | 10.490 | uW |
-| Total | 11.589 | 112.883 | uW |
+| Sample-and-hold | 0.066 | 0.654 | uW |
+| Ladders | 2.376 | 22.086 | uW |
+| Comparators, ready NANDs and time comparators | 5.897 | 57.934 | uW |
+| Clock buffers and switch drivers | 2.089 | 20.796 | uW |
+| Encoder | 1.067 | 10.489 | uW |
+| Total | 11.495 | 111.959 | uW |
 
 The same runs give the power by supply below, each direction of a reference by its magnitude.
 
 | Supply | 1 MS/s | 10 MS/s | Unit |
 |---|---|---|---|
-| VDD | 9.214 | 90.805 | uW |
+| VDD | 9.119 | 89.873 | uW |
 | VREFP, sourcing | 1.314 | 14.351 | uW |
 | VREFP, sinking | 0 | 0 | uW |
-| VREFN, sourcing | 0.186 | 0.095 | uW |
-| VREFN, sinking | 0.876 | 7.632 | uW |
+| VREFN, sourcing | 0.186 | 0.099 | uW |
+| VREFN, sinking | 0.876 | 7.636 | uW |
 
 ## 5. Blocks
 

@@ -241,30 +241,30 @@ tc changed once, and only once, on five of the six staircases. At the slow corne
 
 ## 11. Power by block
 
-The deck benches/power_split.sp is the power bench with a supply for every block of latif_core, on the extracted latif_slice and latif_tcomp as in the power rows. It runs from `make power-split`, which runs `signoff sim -j 2 --out build/sweeps/power_split sweeps/latif_power.toml power_split --corner tt --at fast=0,1`.
+The deck benches/power_split.sp is the power bench with a supply for every block of latif_core, on the extracted latif_slice and latif_tcomp as in the power rows. It runs from `make power-split`, which runs `signoff sim -j 2 --out build/sweeps/power_split sweeps/latif_power.toml power_split --corner tt`, each row taking its mode from its own `at`. An earlier form of the target passed `--at fast=0,1`, so that each row judged both modes and the target failed although both totals were under their limits.
 
-The figures are from the circuits of commit 6c19ecf (vt filter at 30 pF, ckc driver 14/7 um; the 60 pF filter of commit 0deee86 gave the same total of 112.88 uW at 10 MS/s in the power bench), at tt, over periods 2 to 12 as in the power bench, and their totals equal the power bench's to the last digit printed. VDD is split by block. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them, and the ladder's mode inverter sits in the array's VDD.
+The figures are from the circuits of commit 80897eb (vt filter at 60 pF, ckc driver 4/2 um), at tt, over periods 2 to 12 as in the power bench, and their totals equal the power bench's in the CI run of that commit to the last digit printed. VDD is split by block. The ladders take all of VREFP and VREFN, including the tap kicks that the comparators return through them, and the ladder's mode inverter sits in the array's VDD.
 
 | Block | 1 MS/s (uW) | 10 MS/s (uW) |
 |---|---|---|
-| Sample-and-hold (switch dummies on its own VDD) | 0.066 | 0.653 |
-| Ladders (VREFP and VREFN) | 2.375 | 22.078 |
-| Comparators, ready NANDs and time comparators (latif_array VDD) | 5.926 | 58.219 |
-| Clock buffers and switch drivers (latif_clock) | 2.155 | 21.443 |
-| Encoder (synthesised gates, ckreg registers) | 1.067 | 10.490 |
-| Total | 11.589 | 112.883 |
+| Sample-and-hold (switch dummies on its own VDD) | 0.066 | 0.654 |
+| Ladders (VREFP and VREFN) | 2.376 | 22.086 |
+| Comparators, ready NANDs and time comparators (latif_array VDD) | 5.897 | 57.934 |
+| Clock buffers and switch drivers (latif_clock) | 2.089 | 20.796 |
+| Encoder (synthesised gates, ckreg registers) | 1.067 | 10.489 |
+| Total | 11.495 | 111.959 |
 
 The table below gives the same runs by supply, each direction of a reference by its magnitude.
 
 | Supply | 1 MS/s (uW) | 10 MS/s (uW) |
 |---|---|---|
-| VDD | 9.214 | 90.805 |
+| VDD | 9.119 | 89.873 |
 | VREFP, sourcing | 1.314 | 14.351 |
 | VREFP, sinking | 0 | 0 |
-| VREFN, sourcing | 0.186 | 0.095 |
-| VREFN, sinking | 0.876 | 7.632 |
+| VREFN, sourcing | 0.186 | 0.099 |
+| VREFN, sinking | 0.876 | 7.636 |
 
-VREFN sinks the ladder current, 7.56 uW at 10 MS/s and 0.69 uW at 1 MS/s. The tail charge, smoothed by vt's filter, stays below the ladder current at 10 MS/s and reverses VREFN for 0.095 uW only, where the main circuit read 11.77 uW for VREFN (power bench, tt, fast mode, on commit 12328c7). At 1 MS/s the ladder current is ten times lower, and the reversal costs 0.19 uW. The clock block reads 21.4 uW here against 15.1 uW in the clock bench, because here it drives the extracted slices' clock wiring.
+VREFN sinks the ladder current, 7.56 uW at 10 MS/s and 0.69 uW at 1 MS/s. The tail charge, smoothed by vt's filter, stays below the ladder current at 10 MS/s and reverses VREFN for 0.099 uW only, where the main circuit read 11.77 uW for VREFN (power bench, tt, fast mode, on commit 12328c7). At 1 MS/s the ladder current is ten times lower, and the reversal costs 0.19 uW. The clock block reads 20.8 uW here, because it drives the extracted slices' clock wiring. With the ckc driver at 14/7 um (commit 6c19ecf, 30 pF filter) the clock block took 21.443 uW and the total was 112.883 uW at 10 MS/s.
 
 ## 12. Runs not made
 
@@ -275,7 +275,7 @@ The following were not run, and no figure in this record stands for them.
 - The device shares of section 2.1 at ss_bcs, and at 0.55 and 0.80 V.
 - The convert deck at ff_wcs at 1 MS/s, and at ss with wcs passives.
 - The 1 MS/s mismatch run at the slow and fast corners.
-- The power split on the 60 pF filter, and at any corner other than tt.
+- The power split at any corner other than tt.
 - The start-up deck at 1 MS/s, and with the 60 pF filter at ss_bcs.
 - A wider staircase for interpolated threshold 0 at the slow corner.
 
