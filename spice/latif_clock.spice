@@ -14,8 +14,9 @@ Xib1n   d0 clkb vss vss              sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 * Each tap is a starved inverter and a restoring inverter. The 5 um pull-down
 * delays a rising edge by about 1 ns, which gives the comparators time to reset
 * before ph1 rises. Tap 1's pull-down is 6.5 um, so that ckc falls late enough
-* after ckreg for the encoder's 1.2 ns input hold at fast, -40 C. The 0.45 um pull-up delays a falling edge by about 0.6 ns,
-* so compare starts soon after the sampling edge. Tap 3 has a 2 um pull-up, so
+* after ckreg for the encoder's 1.2 ns input hold at fast, -40 C. The 0.45 um
+* pull-up delays a falling edge by about 0.6 ns, so compare starts soon after
+* the sampling edge. Tap 3 has a 2 um pull-up, so
 * that con falls about 2 ns after the bottom plate returns to vss and the hold
 * node has settled. Long channels keep the delays within 20% of typical over
 * the corners.
